@@ -1,0 +1,25 @@
+#!/bin/sh
+# ==============================================================================
+# run.sh  -  compile and run the trim logic testbenches
+# ==============================================================================
+
+set -eu
+
+cd "$(dirname "$0")/../.."
+out=build/logic
+mkdir -p "$out"
+
+run() {
+    name=$1
+    figure=$2
+    iverilog -g2012 -Wall -o "$out/$name.vvp" \
+        rtl/ts_cal.sv benches/logic/ts_cal_model.sv "benches/logic/$name.sv"
+    vvp -n "$out/$name.vvp" >"$out/$name.log"
+    cat "$out/$name.log"
+
+    # A run that stops before its figure has failed
+    grep -q "^$figure = [0-9]" "$out/$name.log"
+}
+
+run ts_cal_tb failures
+run ts_cal_reset_tb reset_unknowns

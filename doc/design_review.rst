@@ -1,0 +1,122 @@
+.. ============================================================================
+.. design_review.rst  -  faults found in the TS1 plan and their cover
+.. ============================================================================
+
+==========================
+TS1 Design Review Findings
+==========================
+
+1 Findings
+==========
+
+The plan was reviewed twice before design work. Each finding below was shown
+by a worked case, and the plan was changed to remove it. The last column names
+the test or run that shows the fix in this project, or what that run still
+waits on. Runs named there are ``signoff`` benches of ``signoff/tsense.toml``
+unless stated otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R1
+     - With every core device's body at the substrate, the model's body-effect
+       temperature term bends V(ptat)/T by about 0.5 % from 35 to 70 °C, so
+       the trimmed core alone reads -1.6 °C at 70 °C.
+     - high
+     - Every core device has its body at its own source: three isolated
+       p-wells in deep n-well (n1, n2, ptat) and the substrate for A1.
+     - ``core`` bench (V(ptat)/T at 0, 35 and 70 °C, ``flat_pct``), the
+       ``trim`` bench at every corner, and the substrate-body run recorded in
+       the design notes.
+   * - R2
+     - Two clocks per bit decide each bit on the previous code's comparison,
+       so a search for code 40 ends at 48.
+     - high
+     - Three clocks per bit, 19 clocks a search, and a calibrate transient
+       long enough for it.
+     - Icarus bench ``benches/logic/ts_cal_tb.sv`` (comparator model one clock
+       late, all 64 targets), and ``calibrate`` at every corner.
+   * - R3
+     - A search that keeps the last code below vref truncates by up to one
+       LSB, about 1.4 °C at the top codes.
+     - high
+     - A half-LSB unit steered by cal_en makes the search round. The typical
+       part is centred at the ln-midpoint of the range.
+     - ``trim`` prints ``best_code`` and ``lsb_max_c``. The Icarus bench checks
+       that vref 0.8 LSB above out(c) ends at c + 1.
+   * - R4
+     - A start-up row judged against the run's own final value passes a dead
+       reference.
+     - high
+     - Both start-up figures are judged against a working-state operating
+       point whose reference current must exceed half its typical value.
+     - ``startup`` (the post fails a target under 12.5 nA). The planted
+       start-up fault is not built yet and is listed as pending.
+   * - R5
+     - trim reset to a fixed code with no way to restore a stored one.
+     - high
+     - ts_cal has load and trim_in[5:0].
+     - Icarus reset test ``benches/logic/ts_cal_reset_tb.sv``. The
+       whole-circuit run with a ramp followed by a load is not built yet.
+   * - R6
+     - A calibrate bench that starts at its own answer passes a search that
+       never ran.
+     - medium
+     - Searches also at the outputs of codes 8 and 56, the worst code error
+       is taken, and a search whose done never rises fails the run.
+     - ``calibrate``. The planted stuck-start fault is not built yet.
+   * - R7
+     - The comparator's load adds through gm_n/gm_p to the pair's offset, so
+       the worst of 30 samples lies over 3.0 °C.
+     - high
+     - Pair and load are each sized for 0.35 mV sigma at the input, and the
+       row is budgeted at 3.1 sigma.
+     - ``trim`` under 30 mismatch samples, printing ``cmp_offset_mv`` for each
+       sample.
+   * - R8
+     - Centred at code 32 the trim range was -13 to +25 °C.
+     - medium
+     - Centred at the ln-midpoint of the range.
+     - ``trim`` at every corner and sample. The project's row ``trim_centred``
+       holds the best code inside 1 to 62.
+   * - R9
+     - The area was underestimated by about 1.5 times.
+     - medium
+     - ts_sense budgeted at 8,000 µm² from its device list.
+     - The drawn ts_sense, not built yet.
+   * - R10
+     - The drain factor of A1 moves with the code by up to 0.46 mV.
+     - low
+     - The model carries the drain factor of A1.
+     - The model bench at codes 0, 40 and 63, not built yet.
+   * - R11
+     - The plan assumed sub-threshold mismatch terms that the combined models
+       do not draw.
+     - low
+     - The matching budget uses the combined models' AVT values.
+     - None needed.
+   * - S1
+     - A and B of every pair sit in different wells (A1 substrate and B1 n1,
+       A2 n1 and B2 n2, A3 n2 and B3 ptat), so a common-centroid array of a
+       pair cannot be drawn inside one pocket, and gradients reach the pair
+       unmatched.
+     - high
+     - The layout splits each isolated well into two equal deep n-well
+       pockets mirrored about A1 (ptat, n2, n1, A1, n1, n2, ptat), with each
+       device's units halved between them. The area budget is redone with
+       deep n-well spacing.
+     - The drawn ts_sense, not built yet and listed as pending.
+   * - S2
+     - The supply shift was measured at the reset code, where DAC drift
+       against the core feeds nearly cancels. A part trimmed to code 56 can
+       move about ten times more.
+     - medium
+     - ``supply`` sweeps vdd at every code and prints the largest shift of the
+       best code, code 0 and code 63 as ``shift_c``.
+     - ``supply`` at every corner.

@@ -1,0 +1,136 @@
+# ==============================================================================
+# measure.py  -  figures of the TS1 benches
+# ==============================================================================
+
+import cmath
+import math
+
+# ------------------------------------------------------------------------------
+# Sensor constants
+# ------------------------------------------------------------------------------
+
+SLOPE_V_PER_K = 1.000e-3
+KELVIN = 273.15
+VREF_35C = 0.30815
+RESET_CODE = 40
+TYPICAL_REFERENCE_A = 25e-9
+CODES = 64
+
+
+# ------------------------------------------------------------------------------
+# Tables written by ngspice's wrdata
+# ------------------------------------------------------------------------------
+
+def read_table(path, names, rows=None):
+    """Columns of a wrdata file with a header line, as {name: [values]}."""
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if not lines:
+        raise ValueError(f"{path}: empty")
+    header, body = lines[0], lines[1:]
+    if [name.lower() for name in header] != [name.lower() for name in names]:
+        raise ValueError(f"{path}: columns {header}, expected {names}")
+    if rows is not None and len(body) != rows:
+        raise ValueError(f"{path}: {len(body)} rows, expected {rows}")
+    columns = {name: [] for name in names}
+    for number, words in enumerate(body, 2):
+        if len(words) != len(names):
+            raise ValueError(f"{path}:{number}: {len(words)} values, expected {len(names)}")
+        for name, word in zip(names, words):
+            value = float(word)
+            if not math.isfinite(value):
+                raise ValueError(f"{path}:{number}: {word} is not a number")
+            columns[name].append(value)
+    return columns
+
+
+# ------------------------------------------------------------------------------
+# Reading and trim
+# ------------------------------------------------------------------------------
+
+def reading_c(volts):
+    return volts / SLOPE_V_PER_K - KELVIN
+
+
+def worst_error_c(temps_c, volts):
+    """Largest reading error in magnitude, with its sign."""
+    if not temps_c or len(temps_c) != len(volts):
+        raise ValueError("temperatures and readings must pair up")
+    errors = [reading_c(volt) - temp for temp, volt in zip(temps_c, volts)]
+    return max(errors, key=abs)
+
+
+def best_code(outs, vref=VREF_35C):
+    """The code whose output lies nearest vref; the lower code wins a tie."""
+    _check_codes(outs)
+    return min(range(CODES), key=lambda code: (abs(outs[code] - vref), code))
+
+
+def search_code(above):
+    """The code a successive-approximation search ends on, given cmp at each code."""
+    _check_codes(above)
+    code = 0
+    for bit in (32, 16, 8, 4, 2, 1):
+        if not above[code | bit]:
+            code |= bit
+    return code
+
+
+def largest_lsb_c(outs):
+    """Largest output step between neighbouring codes, in kelvin of reading."""
+    _check_codes(outs)
+    steps = [(outs[code + 1] - outs[code]) / SLOPE_V_PER_K for code in range(CODES - 1)]
+    return max(steps)
+
+
+def trip_offset_v(vrefs, above, out):
+    """out minus the vref at which cmp falls, interpolated between sweep points."""
+    if len(vrefs) != len(above) or len(vrefs) < 2:
+        raise ValueError("a vref sweep needs two or more points")
+    for index in range(1, len(vrefs)):
+        if above[index - 1] != above[index]:
+            return out - (vrefs[index - 1] + vrefs[index]) / 2
+    raise ValueError("cmp never changed over the vref sweep")
+
+
+def _check_codes(values):
+    if len(values) != CODES:
+        raise ValueError(f"{len(values)} codes, expected {CODES}")
+
+
+# ------------------------------------------------------------------------------
+# Time and frequency
+# ------------------------------------------------------------------------------
+
+def settle_time(times, values, target, band):
+    """When values enter and stay within band of target; None if never."""
+    if not times or len(times) != len(values):
+        raise ValueError("times and values must pair up")
+    if abs(values[-1] - target) > band:
+        return None
+    for index in range(len(values) - 1, -1, -1):
+        if abs(values[index] - target) > band:
+            return times[index + 1]
+    return times[0]
+
+
+def phase_margin_deg(freqs, loop):
+    """Phase margin of a loop gain given as complex values over rising frequency."""
+    if len(freqs) != len(loop) or len(freqs) < 2:
+        raise ValueError("frequencies and loop gains must pair up")
+    phases = _unwrapped([math.degrees(cmath.phase(gain)) for gain in loop])
+    for index in range(1, len(freqs)):
+        above, below = abs(loop[index - 1]), abs(loop[index])
+        if above >= 1 > below:
+            share = math.log(above) / (math.log(above) - math.log(below))
+            phase = phases[index - 1] + share * (phases[index] - phases[index - 1])
+            return (phase + 360) % 360 - 180
+    raise ValueError("the loop gain never falls through 1")
+
+
+def _unwrapped(degrees):
+    result = [degrees[0]]
+    for value in degrees[1:]:
+        step = value - result[-1]
+        result.append(value - 360 * round(step / 360))
+    return result
