@@ -75,3 +75,144 @@ def sweep(folder):
         raise ValueError(f"temperatures {table['temp-sweep'][:3]}, expected {READ_TEMPS_C}")
     count = len(READ_TEMPS_C)
     return [table["v(out)"][code * count:(code + 1) * count] for code in range(measure.CODES)]
+
+
+# ------------------------------------------------------------------------------
+# Three searches by ts_cal in one transient
+# ------------------------------------------------------------------------------
+
+def search_deck(vdd, vrefs):
+    """The host resets, then starts a search every SEARCH_S with the next vref."""
+    starts = [FIRST_START_S + SEARCH_S * index for index in range(len(vrefs))]
+    vref_points = [f"0 {vrefs[0]}"]
+    for index, vref in enumerate(vrefs[1:], 1):
+        change = starts[index] - 0.5 * SEARCH_S / 12
+        vref_points += [f"{change:.6g} {vrefs[index - 1]}", f"{change + 1e-6:.6g} {vref}"]
+    start_points = ["0 0"]
+    for start in starts:
+        start_points += [f"{start - 20e-6:.6g} 0", f"{start - 19e-6:.6g} {vdd}", f"{start + 80e-6:.6g} {vdd}", f"{start + 81e-6:.6g} 0"]
+    stop = starts[-1] + SEARCH_S - 0.1e-3
+    probes = []
+    for index, start in enumerate(starts, 1):
+        probes += [f"meas tran code{index} find code at={start + SEARCH_S - 0.2e-3:.6g}",
+                   f"meas tran done{index} find v(done) at={start + SEARCH_S - 0.2e-3:.6g}",
+                   f"meas tran busy{index} find v(done) at={start + 0.3e-3:.6g}"]
+    return f"""
+* host signals, real edges through source resistance
+vdd    vdd      0 {{vdd}}
+vdig   vdig     0 {{vdd}}
+vclk   clk_src  0 pulse(0 {vdd} 50u 1u 1u 49u {CLOCK_S:.6g})
+rclk   clk_src  clk     1k
+vrst   rst_src  0 pwl(0 0 20u 0 21u {vdd})
+rrst   rst_src  rst_n   1k
+vstart st_src   0 pwl({' '.join(start_points)})
+rstart st_src   start   1k
+rload  load     0 1k
+rtin5  tin5     0 1k
+rtin4  tin4     0 1k
+rtin3  tin3     0 1k
+rtin2  tin2     0 1k
+rtin1  tin1     0 1k
+rtin0  tin0     0 1k
+vsref  vref_src 0 pwl({' '.join(vref_points)})
+rref   vref_src vref    10k
+cload  out      0 1p
+
+* ts_cal in Icarus
+aadc [clk rst_n start load tin5 tin4 tin3 tin2 tin1 tin0 cmp]
++    [clk_d rst_d start_d load_d tin5_d tin4_d tin3_d tin2_d tin1_d tin0_d cmp_d] to_logic
+acal [clk_d rst_d start_d load_d tin5_d tin4_d tin3_d tin2_d tin1_d tin0_d cmp_d]
++    [t5_d t4_d t3_d t2_d t1_d t0_d en_d done_d] ts_cal_logic
+adac [t5_d t4_d t3_d t2_d t1_d t0_d en_d done_d]
++    [t5_a t4_a t3_a t2_a t1_a t0_a en_a done] to_analog
+.model to_logic     adc_bridge (in_low={0.3 * vdd:.4g} in_high={0.7 * vdd:.4g} rise_delay=1n fall_delay=1n)
+.model ts_cal_logic d_cosim    (simulation="ivlng" sim_args=["ts_cal.vvp"])
+.model to_analog    dac_bridge (out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=1n t_fall=1n)
+
+* the logic's output buffers
+xbuf5  t5_a 0 0 vdig vdig trim5  sky130_fd_sc_hd__buf_2
+xbuf4  t4_a 0 0 vdig vdig trim4  sky130_fd_sc_hd__buf_2
+xbuf3  t3_a 0 0 vdig vdig trim3  sky130_fd_sc_hd__buf_2
+xbuf2  t2_a 0 0 vdig vdig trim2  sky130_fd_sc_hd__buf_2
+xbuf1  t1_a 0 0 vdig vdig trim1  sky130_fd_sc_hd__buf_2
+xbuf0  t0_a 0 0 vdig vdig trim0  sky130_fd_sc_hd__buf_2
+xbufen en_a 0 0 vdig vdig cal_en sky130_fd_sc_hd__buf_2
+
+xdut vdd 0 trim5 trim4 trim3 trim2 trim1 trim0 cal_en out vref cmp ts_top
+
+.control
+set num_threads=1
+tran 1u {stop:.6g}
+let half = {vdd / 2}
+let code = (v(trim5) gt half)*32 + (v(trim4) gt half)*16 + (v(trim3) gt half)*8 + (v(trim2) gt half)*4 + (v(trim1) gt half)*2 + (v(trim0) gt half)
+{chr(10).join(probes)}
+.endc
+"""
+
+
+def searches(folder, vdd, vrefs):
+    """Codes that ts_cal ends on; a search whose done never rose fails."""
+    done = subprocess.run(["iverilog", "-g2012", "-o", str(folder / "ts_cal.vvp"), str(ROOT / "rtl/ts_cal.sv")],
+                          capture_output=True, text=True)
+    if done.returncode:
+        raise RuntimeError(f"iverilog failed: {done.stderr.strip()[:300]}")
+    text = run(folder, "search", search_deck(vdd, vrefs))
+    found = measured(text)
+    codes = []
+    for index in range(1, len(vrefs) + 1):
+        if found[f"busy{index}"] > vdd / 2 or found[f"done{index}"] < vdd / 2:
+            raise RuntimeError(f"search {index} (vref {vrefs[index - 1]:.5f} V): done never rose after its start")
+        codes.append(round(found[f"code{index}"]))
+    return codes
+
+
+def measured(text):
+    """The 'name = value' lines of ngspice's meas, as {name: value}."""
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 3 and words[1] == "=":
+            try:
+                found[words[0].lower()] = float(words[2])
+            except ValueError:
+                continue
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    outs = sweep(folder)
+    at_35 = [values[READ_TEMPS_C.index(35.0)] for values in outs]
+    vrefs = [measure.VREF_35C] + [at_35[code] for code in TARGET_CODES]
+    best = [measure.best_code(at_35, vref) for vref in vrefs]
+
+    codes = searches(folder, vdd, vrefs)
+    trimmed = codes[0]
+    errors = [measure.reading_c(out) - temp for temp, out in zip(READ_TEMPS_C, outs[trimmed])]
+
+    lines = [f"{'vref (mV)':>10} {'best':>5} {'found':>6}"]
+    lines += [f"{vref * 1e3:10.3f} {code:5d} {found:6d}" for vref, code, found in zip(vrefs, best, codes)]
+    lines += ["", f"{'temp (C)':>10} {'out (mV)':>9} {'reading (C)':>12} {'error (C)':>10}"]
+    lines += [f"{temp:10.1f} {out * 1e3:9.3f} {measure.reading_c(out):12.3f} {error:10.3f}"
+              for temp, out, error in zip(READ_TEMPS_C, outs[trimmed], errors)]
+    (folder / "summary.txt").write_text("\n".join(lines) + "\n")
+
+    for index, (code, found) in enumerate(zip(best, codes), 1):
+        print(f"best_code{index} = {code}")
+        print(f"found_code{index} = {found}")
+    print(f"code_error_lsb = {max(abs(found - code) for code, found in zip(best, codes))}")
+    print(f"error_c = {abs(max(errors, key=abs)):.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, ValueError, OSError) as error:
+        print(f"calibrate: {error}", file=sys.stderr)
+        sys.exit(1)

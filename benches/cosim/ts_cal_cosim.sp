@@ -38,7 +38,7 @@ adac [t5_d t4_d t3_d t2_d t1_d t0_d en_d done_d]
 +    [t5_a t4_a t3_a t2_a t1_a t0_a en_a done] to_analog
 
 .model to_logic     adc_bridge (in_low=0.6 in_high=1.2 rise_delay=1n fall_delay=1n)
-.model ts_cal_logic d_cosim    (simulation="ivlng" sim_args=["build/cosim/ts_cal.vvp"])
+.model ts_cal_logic d_cosim    (simulation="ivlng" sim_args=["ts_cal.vvp"])
 .model to_analog    dac_bridge (out_low=0 out_high=1.8 out_undef=0.9 t_rise=1n t_fall=1n)
 
 * ------------------------------------------------------------------------------

@@ -1,0 +1,116 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {============================================================
+ts_bias.sch  -  improved Wilson sub-threshold current reference
+============================================================} -200 -600 0 0 0.4 0.4 {}
+C {iopin.sym} -200 -460 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -200 -420 0 0 {name=p2 lab=vss}
+C {iopin.sym} -200 -380 0 0 {name=p3 lab=vbp}
+T {PMOS mirror 1:1} 0 -420 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MP1 L=4 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -330 0 1 {name=l1 lab=vdd}
+C {lab_pin.sym} -20 -300 0 0 {name=l2 lab=vbp}
+C {lab_pin.sym} 20 -270 0 1 {name=l3 lab=vbp}
+C {lab_pin.sym} 20 -300 0 1 {name=l4 lab=vdd}
+T {unit device, sets vbp} -60 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=MP2 L=4 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 -330 0 1 {name=l5 lab=vdd}
+C {lab_pin.sym} 280 -300 0 0 {name=l6 lab=vbp}
+C {lab_pin.sym} 320 -270 0 1 {name=l7 lab=x}
+C {lab_pin.sym} 320 -300 0 1 {name=l8 lab=vdd}
+T {unit copy into x} 240 -250 0 0 0.2 0.2 {}
+T {Wilson NMOS side} 0 -200 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=M4 L=4 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -130 0 1 {name=l9 lab=vbp}
+C {lab_pin.sym} -20 -100 0 0 {name=l10 lab=x}
+C {lab_pin.sym} 20 -70 0 1 {name=l11 lab=g}
+C {lab_pin.sym} 20 -100 0 1 {name=l12 lab=vss}
+T {long L, output of the Wilson} -60 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -100 0 0 {name=M3 L=4 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 -130 0 1 {name=l13 lab=x}
+C {lab_pin.sym} 280 -100 0 0 {name=l14 lab=x}
+C {lab_pin.sym} 320 -70 0 1 {name=l15 lab=y}
+C {lab_pin.sym} 320 -100 0 1 {name=l16 lab=vss}
+T {matches M4, equalises M1 drain} 240 -50 0 0 0.2 0.2 {}
+T {Delta-VGS cell, K = 4} 0 0 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=M2A L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 70 0 1 {name=l17 lab=g}
+C {lab_pin.sym} -20 100 0 0 {name=l18 lab=g}
+C {lab_pin.sym} 20 130 0 1 {name=l19 lab=r}
+C {lab_pin.sym} 20 100 0 1 {name=l20 lab=vss}
+T {unit 1 of 4, small gate} -60 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=M2B L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 70 0 1 {name=l21 lab=g}
+C {lab_pin.sym} 280 100 0 0 {name=l22 lab=g}
+C {lab_pin.sym} 320 130 0 1 {name=l23 lab=r}
+C {lab_pin.sym} 320 100 0 1 {name=l24 lab=vss}
+T {unit 2 of 4} 240 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=M2C L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 70 0 1 {name=l25 lab=g}
+C {lab_pin.sym} 580 100 0 0 {name=l26 lab=g}
+C {lab_pin.sym} 620 130 0 1 {name=l27 lab=r}
+C {lab_pin.sym} 620 100 0 1 {name=l28 lab=vss}
+T {unit 3 of 4} 540 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 100 0 0 {name=M2D L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 70 0 1 {name=l29 lab=g}
+C {lab_pin.sym} 880 100 0 0 {name=l30 lab=g}
+C {lab_pin.sym} 920 130 0 1 {name=l31 lab=r}
+C {lab_pin.sym} 920 100 0 1 {name=l32 lab=vss}
+T {unit 4 of 4} 840 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 100 0 0 {name=M1 L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 70 0 1 {name=l33 lab=y}
+C {lab_pin.sym} 1180 100 0 0 {name=l34 lab=g}
+C {lab_pin.sym} 1220 130 0 1 {name=l35 lab=vss}
+C {lab_pin.sym} 1220 100 0 1 {name=l36 lab=vss}
+T {same unit as M2, ratio 1:4} 1140 150 0 0 0.2 0.2 {}
+T {Resistor, filter cap and start-up} 0 200 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 0 300 0 0 {name=R1 W=0.35 L=1683 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 270 0 0 {name=l37 lab=r}
+C {lab_pin.sym} 0 330 0 0 {name=l38 lab=vss}
+C {lab_pin.sym} -20 300 0 0 {name=l39 lab=vss}
+T {1.67 Mohm sets 25 nA} -60 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 300 0 0 {name=CX model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {lab_pin.sym} 300 270 0 0 {name=l40 lab=x}
+C {lab_pin.sym} 300 330 0 0 {name=l41 lab=vss}
+T {about 0.1 pF, stops relaxation} 240 350 0 0 0.2 0.2 {}
+T {Sized so that x starts at ss_cold;
+1.8 pF here held the loop off.} 240 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 600 300 0 0 {name=MS1 L=0.6 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 620 270 0 1 {name=l42 lab=vbp}
+C {lab_pin.sym} 580 300 0 0 {name=l43 lab=vss}
+C {lab_pin.sym} 620 330 0 1 {name=l44 lab=g}
+C {lab_pin.sym} 620 300 0 1 {name=l45 lab=vss}
+T {native, wide to kick g} 540 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 900 300 0 0 {name=MS2 L=0.6 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 920 270 0 1 {name=l46 lab=vbp}
+C {lab_pin.sym} 880 300 0 0 {name=l47 lab=vss}
+C {lab_pin.sym} 920 330 0 1 {name=l48 lab=x}
+C {lab_pin.sym} 920 300 0 1 {name=l49 lab=vss}
+T {native, lifts x to start} 840 350 0 0 0.2 0.2 {}
+T {The natives conduct at VGS = 0 while the loop is dead
+and are cut off once g and x rise above their source.} 540 400 0 0 0.2 0.2 {}
+T {Estimated wire loads, not drawn} 0 460 0 0 0.3 0.3 {}
+C {capa.sym} 0 560 0 0 {name=CWX value=3f}
+C {lab_pin.sym} 0 530 0 0 {name=l50 lab=x}
+C {lab_pin.sym} 0 590 0 0 {name=l51 lab=vss}
+T {estimate} -20 610 0 0 0.2 0.2 {}
+C {capa.sym} 150 560 0 0 {name=CWY value=2f}
+C {lab_pin.sym} 150 530 0 0 {name=l52 lab=y}
+C {lab_pin.sym} 150 590 0 0 {name=l53 lab=vss}
+T {estimate} 130 610 0 0 0.2 0.2 {}
+C {capa.sym} 300 560 0 0 {name=CWG value=4f}
+C {lab_pin.sym} 300 530 0 0 {name=l54 lab=g}
+C {lab_pin.sym} 300 590 0 0 {name=l55 lab=vss}
+T {estimate} 280 610 0 0 0.2 0.2 {}
+C {capa.sym} 450 560 0 0 {name=CWR value=5f}
+C {lab_pin.sym} 450 530 0 0 {name=l56 lab=r}
+C {lab_pin.sym} 450 590 0 0 {name=l57 lab=vss}
+T {estimate} 430 610 0 0 0.2 0.2 {}
+C {capa.sym} 600 560 0 0 {name=CWB value=10f}
+C {lab_pin.sym} 600 530 0 0 {name=l58 lab=vbp}
+C {lab_pin.sym} 600 590 0 0 {name=l59 lab=vss}
+T {estimate} 580 610 0 0 0.2 0.2 {}
