@@ -39,8 +39,9 @@ logic:
 # ------------------------------------------------------------------------------
 
 typical: netlists logic
-	signoff sim signoff/tsense.toml calibrate --corner tt --schematic
-	$(PYTHON) -m tsense.summary build/signoff/tsense.sim.calibrate/spec/calibrate/tt_temp_35.0
+	signoff sim signoff/tsense.toml calibrate --corner tt --schematic >$(BUILD)/typical.log 2>&1 || { tail -20 $(BUILD)/typical.log; exit 1; }
+	@echo; echo "Whole circuit at typical, trimmed by ts_cal at 35 C (schematic):"; echo
+	@cat $(BUILD)/signoff/tsense.sim.calibrate/spec/calibrate/tt_temp_35/summary.txt
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -60,6 +60,7 @@ cload out 0 1p
 xdut vdd 0 trim5 trim4 trim3 trim2 trim1 trim0 cal_en out vref cmp ts_top
 .control
 set num_threads=1
+save v(out)
 set wr_singlescale
 set wr_vecnames
 dc temp 0 70 35 vcode 0 63 1
@@ -142,6 +143,7 @@ xdut vdd 0 trim5 trim4 trim3 trim2 trim1 trim0 cal_en out vref cmp ts_top
 
 .control
 set num_threads=1
+save v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(done)
 tran 1u {stop:.6g}
 let half = {vdd / 2}
 let code = (v(trim5) gt half)*32 + (v(trim4) gt half)*16 + (v(trim3) gt half)*8 + (v(trim2) gt half)*4 + (v(trim1) gt half)*2 + (v(trim0) gt half)

@@ -3,8 +3,6 @@
 * cmp.sp  -  comparator offset, decision time and idle current
 * ==============================================================================
 
-.option num_threads=1
-
 * ------------------------------------------------------------------------------
 * Supplies and unit bias
 * ------------------------------------------------------------------------------
@@ -35,6 +33,7 @@ cload    cmp     0       5f
 
 .control
 set num_threads=1
+save v(xcmp.vsw) v(xcmp.tail) v(out) v(cmp) v(vdd) vsweep#branch vdd#branch
 
 * Plot vectors do not carry across analyses, so key values become variables
 op

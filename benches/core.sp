@@ -2,7 +2,6 @@
 * ==============================================================================
 * core.sp  -  PTAT core flatness of V(ptat)/T, 0 to 70 C
 * ==============================================================================
-.option num_threads=1
 
 vdd vdd 0 {vdd}
 
@@ -30,6 +29,8 @@ xspln4  n1    0    head  vdd  sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.
 xspln5  n1    0    head  vdd  sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .control
+set num_threads=1
+save v(ptat) v(xcore.g3) v(head) v(vdd)
 dc temp 0 70 35
 
 * V(ptat)/T against its 35 C value

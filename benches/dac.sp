@@ -2,8 +2,6 @@
 * ==============================================================================
 * dac.sp  -  ts_dac step size, linearity and constant sum
 * ==============================================================================
-.option num_threads=1
-
 * Off-switch leakage is a few pA, so the default 1 pS gmin across every
 * junction would swamp it.
 .option gmin=1e-15
@@ -46,6 +44,7 @@ xdac vdd 0 vbp t5 t4 t3 t2 t1 t0 cal g1 n1 ts_dac
 
 .control
 set num_threads=1
+save vn1#branch vg1#branch
 
 * cal_en high, half unit to g1
 dc vcode 0 63 1

@@ -27,6 +27,7 @@ xcmp   vdd 0 vbp cal_en out vref cmp                                 ts_cmp
 
 .control
 set num_threads=1
+save v(out) v(ptat_in)
 set wr_singlescale
 set wr_vecnames
 

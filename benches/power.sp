@@ -23,6 +23,7 @@ xdut vdd 0 trim5 trim4 trim3 trim2 trim1 trim0 cal_en out vref cmp ts_top
 
 .control
 set num_threads=1
+save vdd#branch
 tran 1u 1m
 meas tran idd avg i(vdd) from=0.9m to=1m
 let idd_ua = -idd * 1e6

@@ -31,6 +31,7 @@ vmon mon 0 0
 
 .control
 set num_threads=1
+save v(out) vmon#branch
 set wr_singlescale
 set wr_vecnames
 

@@ -181,3 +181,10 @@ def test_phase_margin_negative_when_unstable():
 def test_phase_margin_needs_a_crossing():
     with pytest.raises(ValueError):
         measure.phase_margin_deg([1.0, 10.0], [0.5, 0.1])
+
+
+def test_search_without_a_tested_decision_fails():
+    # decisions at five of the six codes that a search ending on 40 tests
+    above = {32: False, 48: True, 40: False, 44: True, 42: True}
+    with pytest.raises(ValueError, match="code 41"):
+        measure.search_code(above)

@@ -24,16 +24,52 @@ CODES = 64
 def read_table(path, names, rows=None):
     """Columns of a wrdata file with a header line, as {name: [values]}."""
     with open(path) as handle:
-        lines = [line.split() for line in handle if line.strip()]
+        lines = [(number, line.split()) for number, line in enumerate(handle, 1) if line.strip()]
     if not lines:
         raise ValueError(f"{path}: empty")
-    header, body = lines[0], lines[1:]
+    (_, header), body = lines[0], lines[1:]
     if [name.lower() for name in header] != [name.lower() for name in names]:
         raise ValueError(f"{path}: columns {header}, expected {names}")
+    return _columns(path, names, body, rows)
+
+
+def read_blocks(path, names, rows):
+    """Tables that wrdata appended to one file, each under its own header,
+    keyed by their last column, which must hold one whole number a block."""
+    header = [name.lower() for name in names]
+    blocks = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            words = line.split()
+            if not words:
+                continue
+            if [word.lower() for word in words] == header:
+                blocks.append([])
+            elif not blocks:
+                raise ValueError(f"{path}:{number}: data before the first header")
+            else:
+                blocks[-1].append((number, words))
+    if not blocks:
+        raise ValueError(f"{path}: no block under the header {names}")
+    tables = {}
+    for block in blocks:
+        columns = _columns(path, names, block, rows)
+        keys = set(columns[names[-1]])
+        if len(keys) != 1 or not keys.copy().pop().is_integer():
+            raise ValueError(f"{path}: a block's {names[-1]} column holds {sorted(keys)}, not one whole number")
+        key = int(keys.pop())
+        if key in tables:
+            raise ValueError(f"{path}: two blocks for {names[-1]} {key}")
+        tables[key] = columns
+    return tables
+
+
+def _columns(path, names, body, rows):
+    """{name: [values]} of numbered rows of words, each a finite number."""
     if rows is not None and len(body) != rows:
         raise ValueError(f"{path}: {len(body)} rows, expected {rows}")
     columns = {name: [] for name in names}
-    for number, words in enumerate(body, 2):
+    for number, words in body:
         if len(words) != len(names):
             raise ValueError(f"{path}:{number}: {len(words)} values, expected {len(names)}")
         for name, word in zip(names, words):
@@ -67,11 +103,15 @@ def best_code(outs, vref=VREF_35C):
 
 
 def search_code(above):
-    """The code a successive-approximation search ends on, given cmp at each code."""
-    _check_codes(above)
+    """The code a successive-approximation search ends on, given cmp at the
+    codes it tests (a list of all codes, or a mapping of the tested ones)."""
     code = 0
     for bit in (32, 16, 8, 4, 2, 1):
-        if not above[code | bit]:
+        try:
+            high = above[code | bit]
+        except (KeyError, IndexError):
+            raise ValueError(f"no comparator decision at code {code | bit}, which the search tests") from None
+        if not high:
             code |= bit
     return code
 

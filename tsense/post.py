@@ -9,25 +9,40 @@ from pathlib import Path
 from . import measure
 
 TEMPS_C = [5.0 * step for step in range(15)]
+VOLTS = [1.6 + 0.05 * step for step in range(9)]
+
+# largest difference between two dc solutions of one operating point
+SAME_POINT_V = 20e-6
 
 
 def trim(folder):
-    readings = measure.read_table(folder / "trim_readings.txt", ["temp-sweep", "v(out)"], len(TEMPS_C) * measure.CODES)
-    decisions = measure.read_table(folder / "trim_decisions.txt", ["v-sweep", "v(out)", "v(cmp)", "v(vdd)"], measure.CODES)
+    codes = measure.read_table(folder / "trim_codes.txt", ["v-sweep", "v(out)"], measure.CODES)
+    decisions = measure.read_blocks(folder / "trim_decisions.txt", ["v-sweep", "v(out)", "v(cmp)", "v(vdd)", "code"], 1)
     trip = measure.read_table(folder / "trim_trip.txt", ["v-sweep", "v(out)", "v(cmp)", "v(vdd)"])
+    temps = measure.read_blocks(folder / "trim_temps.txt", ["temp-sweep", "v(out)", "code"], len(TEMPS_C))
+    _check_sweep(codes["v-sweep"], list(range(measure.CODES)), "codes")
 
-    # temperature is the inner sweep
-    by_code = [readings["v(out)"][code * len(TEMPS_C):(code + 1) * len(TEMPS_C)] for code in range(measure.CODES)]
-    sweep = readings["temp-sweep"][:len(TEMPS_C)]
-    if [round(temp, 6) for temp in sweep] != TEMPS_C:
-        raise ValueError(f"temperatures {sweep}, expected {TEMPS_C}")
-    at_35 = [outs[TEMPS_C.index(35.0)] for outs in by_code]
-
+    at_35 = codes["v(out)"]
     best = measure.best_code(at_35)
-    above = [cmp > vdd / 2 for cmp, vdd in zip(decisions["v(cmp)"], decisions["v(vdd)"])]
+    above = {code: table["v(cmp)"][0] > table["v(vdd)"][0] / 2 for code, table in decisions.items()}
     picked = measure.search_code(above)
+    if sorted(above) != sorted(_tested_codes(picked)):
+        raise ValueError(f"the bench decided at codes {sorted(above)}, the search tests {sorted(_tested_codes(picked))}")
     trip_above = [cmp > vdd / 2 for cmp, vdd in zip(trip["v(cmp)"], trip["v(vdd)"])]
     offset = measure.trip_offset_v(trip["v-sweep"], trip_above, trip["v(out)"][0])
+
+    by_code = {}
+    for code in (best, picked, measure.RESET_CODE):
+        if code not in temps:
+            raise ValueError(f"code {code} was not read from 0 to 70 C; the bench read codes {sorted(temps)}")
+        _check_sweep(temps[code]["temp-sweep"], TEMPS_C, f"temperatures of code {code}")
+        outs = temps[code]["v(out)"]
+        # the 35 C point of the temperature sweep is the same operating point
+        # as the code sweep's, to within the solver's tolerance
+        if abs(outs[TEMPS_C.index(35.0)] - at_35[code]) > SAME_POINT_V:
+            raise ValueError(f"code {code} reads {outs[TEMPS_C.index(35.0)]:.6f} V at 35 C in the temperature sweep "
+                             f"and {at_35[code]:.6f} V in the code sweep")
+        by_code[code] = outs
 
     return {
         "best_code": best,
@@ -41,15 +56,17 @@ def trim(folder):
 
 
 def supply(folder):
-    volts = [1.6 + 0.05 * step for step in range(9)]
-    readings = measure.read_table(folder / "supply_readings.txt", ["v-sweep", "v(out)"], len(volts) * measure.CODES)
-    if [round(volt, 6) for volt in readings["v-sweep"][:len(volts)]] != [round(volt, 6) for volt in volts]:
-        raise ValueError(f"supply sweep {readings['v-sweep'][:len(volts)]}, expected {volts}")
-    nominal = _echoed(folder, "nominal_vdd")
-    by_code = [readings["v(out)"][code * len(volts):(code + 1) * len(volts)] for code in range(measure.CODES)]
-    at_nominal = [_at(volts, outs, nominal) for outs in by_code]
-    best = measure.best_code(at_nominal)
-    shifts = {code: (max(by_code[code]) - min(by_code[code])) / measure.SLOPE_V_PER_K for code in (best, 0, measure.CODES - 1)}
+    codes = measure.read_table(folder / "supply_codes.txt", ["v-sweep", "v(out)"], measure.CODES)
+    sweeps = measure.read_blocks(folder / "supply_vdd.txt", ["v-sweep", "v(out)", "code"], len(VOLTS))
+    _check_sweep(codes["v-sweep"], list(range(measure.CODES)), "codes")
+    best = measure.best_code(codes["v(out)"])
+    shifts = {}
+    for code in (best, 0, measure.CODES - 1):
+        if code not in sweeps:
+            raise ValueError(f"code {code} was not swept over the supply; the bench swept codes {sorted(sweeps)}")
+        _check_sweep(sweeps[code]["v-sweep"], VOLTS, f"supply of code {code}")
+        outs = sweeps[code]["v(out)"]
+        shifts[code] = (max(outs) - min(outs)) / measure.SLOPE_V_PER_K
     return {"best_code": best, "shift_best_c": shifts[best], "shift_c": max(shifts.values())}
 
 
@@ -89,13 +106,18 @@ def _echoed(folder, name, count=1):
     return values[0] if count == 1 else values
 
 
-def _at(xs, ys, x):
-    """ys linearly interpolated at x, inside the range of xs."""
-    for index in range(1, len(xs)):
-        if xs[index - 1] <= x <= xs[index]:
-            share = (x - xs[index - 1]) / (xs[index] - xs[index - 1])
-            return ys[index - 1] + share * (ys[index] - ys[index - 1])
-    raise ValueError(f"{x} lies outside {xs[0]} to {xs[-1]}")
+def _tested_codes(picked):
+    """The six codes that a search ending on picked tests."""
+    tested, code = [], 0
+    for bit in (32, 16, 8, 4, 2, 1):
+        tested.append(code | bit)
+        code |= picked & bit
+    return tested
+
+
+def _check_sweep(values, expected, what):
+    if [round(value, 6) for value in values] != [round(value, 6) for value in expected]:
+        raise ValueError(f"{what} {values}, expected {expected}")
 
 
 BENCHES = {"trim": trim, "supply": supply, "startup": startup, "loop": loop}

@@ -79,20 +79,30 @@ C {lab_pin.sym} 300 330 0 0 {name=l41 lab=vss}
 T {about 0.1 pF, stops relaxation} 240 350 0 0 0.2 0.2 {}
 T {Sized so that x starts at ss_cold;
 1.8 pF here held the loop off.} 240 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 600 300 0 0 {name=MS1 L=0.6 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
-C {lab_pin.sym} 620 270 0 1 {name=l42 lab=vbp}
-C {lab_pin.sym} 580 300 0 0 {name=l43 lab=vss}
-C {lab_pin.sym} 620 330 0 1 {name=l44 lab=g}
-C {lab_pin.sym} 620 300 0 1 {name=l45 lab=vss}
-T {native, wide to kick g} 540 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 900 300 0 0 {name=MS2 L=0.6 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
-C {lab_pin.sym} 920 270 0 1 {name=l46 lab=vbp}
-C {lab_pin.sym} 880 300 0 0 {name=l47 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 600 300 0 0 {name=MP3 L=4 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 270 0 1 {name=l42 lab=vdd}
+C {lab_pin.sym} 580 300 0 0 {name=l43 lab=vbp}
+C {lab_pin.sym} 620 330 0 1 {name=l44 lab=s}
+C {lab_pin.sym} 620 300 0 1 {name=l45 lab=vdd}
+T {unit copy: charges s once the loop runs,
+then sits in triode at zero current} 540 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 300 0 0 {name=MK L=1 W=0.42 nf=1 mult=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 270 0 1 {name=l46 lab=vdd}
+C {lab_pin.sym} 880 300 0 0 {name=l47 lab=s}
 C {lab_pin.sym} 920 330 0 1 {name=l48 lab=x}
-C {lab_pin.sym} 920 300 0 1 {name=l49 lab=vss}
-T {native, lifts x to start} 840 350 0 0 0.2 0.2 {}
-T {The natives conduct at VGS = 0 while the loop is dead
-and are cut off once g and x rise above their source.} 540 400 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 300 0 1 {name=l49 lab=vdd}
+T {kick into x while s is low; minimum
+width limits it to a few uA at ff_hot} 840 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 300 0 0 {name=CS model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 270 0 0 {name=l60 lab=s}
+C {lab_pin.sym} 1200 330 0 0 {name=l61 lab=vss}
+T {about 0.2 pF holds s at vss
+through the ramp, so the kick
+does not rely on leakage} 1140 350 0 0 0.2 0.2 {}
+T {s starts at vss with the supply, so MK drives x until the loop runs
+and MP3 lifts s to vdd, at any ramp. Off, no current flows in either.
+When vdd falls, s drops to about 0.2 V through the drain junctions of
+MP3 and MK, which re-arms the kick for the next power-up.} 540 430 0 0 0.2 0.2 {}
 T {Estimated wire loads, not drawn} 0 460 0 0 0.3 0.3 {}
 C {capa.sym} 0 560 0 0 {name=CWX value=3f}
 C {lab_pin.sym} 0 530 0 0 {name=l50 lab=x}
@@ -114,3 +124,7 @@ C {capa.sym} 600 560 0 0 {name=CWB value=10f}
 C {lab_pin.sym} 600 530 0 0 {name=l58 lab=vbp}
 C {lab_pin.sym} 600 590 0 0 {name=l59 lab=vss}
 T {estimate} 580 610 0 0 0.2 0.2 {}
+C {capa.sym} 750 560 0 0 {name=CWS value=2f}
+C {lab_pin.sym} 750 530 0 0 {name=l62 lab=s}
+C {lab_pin.sym} 750 590 0 0 {name=l63 lab=vss}
+T {estimate} 730 610 0 0 0.2 0.2 {}

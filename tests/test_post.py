@@ -1,0 +1,247 @@
+# ==============================================================================
+# test_post.py  -  bench posts on tables with known answers
+# ==============================================================================
+
+import math
+
+import pytest
+
+from tsense import measure, post
+
+TEMPS = post.TEMPS_C
+
+
+# ------------------------------------------------------------------------------
+# Synthetic sensor: ideal slope, trim moves the output by a fixed step a code
+# ------------------------------------------------------------------------------
+
+def output(code, temp, best=40, step=0.001):
+    """An ideal reading at the best code, offset by step a code away from it."""
+    return (temp + measure.KELVIN) * measure.SLOPE_V_PER_K + (code - best) * step
+
+
+def write_trim(folder, best=40, cmp_shift=0.0, trip_out=0.30815, trip_at=0.30765, temp_codes=None):
+    lines = [" v-sweep v(out)"]
+    lines += [f" {code} {output(code, 35.0, best):.9f}" for code in range(64)]
+    (folder / "trim_codes.txt").write_text("\n".join(lines) + "\n")
+
+    # the search as the bench runs it: cmp is high while out lies above vref
+    # plus the comparator's shift, and a bit stays set while cmp is low
+    lines, picked = [], 0
+    for bit in (32, 16, 8, 4, 2, 1):
+        code = picked | bit
+        out = output(code, 35.0, best)
+        high = out > measure.VREF_35C + cmp_shift
+        lines += [" v-sweep v(out) v(cmp) v(vdd) code", f" {code} {out:.9f} {1.8 if high else 0.0} 1.8 {code}"]
+        if not high:
+            picked = code
+    (folder / "trim_decisions.txt").write_text("\n".join(lines) + "\n")
+
+    lines = [" v-sweep v(out) v(cmp) v(vdd)"]
+    for step in range(21):
+        vref = trip_out - 0.001 + 0.0001 * step
+        lines.append(f" {vref:.6f} {trip_out} {1.8 if vref < trip_at else 0.0} 1.8")
+    (folder / "trim_trip.txt").write_text("\n".join(lines) + "\n")
+
+    # blocks as the bench appends them: the best, picked and reset codes
+    if temp_codes is None:
+        temp_codes = list(dict.fromkeys([best, picked, 40]))
+    lines = []
+    for code in temp_codes:
+        lines.append(" temp-sweep v(out) code")
+        lines += [f" {temp:.1f} {output(code, temp, best):.9f} {code}" for temp in TEMPS]
+    (folder / "trim_temps.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_trim_best_code_and_errors(tmp_path):
+    write_trim(tmp_path, best=37)
+    figures = post.trim(tmp_path)
+    assert figures["best_code"] == 37
+    assert figures["search_code"] == 37
+    assert figures["error_c"] == pytest.approx(0.0, abs=1e-6)
+    # the reset code sits 3 codes above the best, 3 mV, 3 K of reading
+    assert figures["untrimmed_c"] == pytest.approx(3.0, rel=1e-3)
+    assert figures["lsb_max_c"] == pytest.approx(1.0, rel=1e-3)
+
+
+def test_trim_comparator_shift_moves_picked_code(tmp_path):
+    # a comparator that trips 2.5 mV high makes the search pick 2 or 3 codes up
+    write_trim(tmp_path, best=30, cmp_shift=0.0025)
+    figures = post.trim(tmp_path)
+    assert figures["search_code"] in (32, 33)
+    assert figures["error_cmp_c"] == pytest.approx(figures["search_code"] - 30, rel=1e-3)
+
+
+def test_trim_offset_sign(tmp_path):
+    # cmp falls at vref = 307.65 mV while out is 308.15 mV: +0.5 mV
+    write_trim(tmp_path)
+    assert post.trim(tmp_path)["cmp_offset_mv"] == pytest.approx(0.5, abs=0.06)
+
+
+def test_trim_missing_table_fails(tmp_path):
+    write_trim(tmp_path)
+    (tmp_path / "trim_trip.txt").unlink()
+    with pytest.raises(OSError):
+        post.trim(tmp_path)
+
+
+def test_trim_wrong_temperatures_fail(tmp_path):
+    write_trim(tmp_path)
+    path = tmp_path / "trim_temps.txt"
+    path.write_text(path.read_text().replace(" 70.0 ", " 75.0 "))
+    with pytest.raises(ValueError):
+        post.trim(tmp_path)
+
+
+def test_trim_picked_code_not_read_over_temperature_fails(tmp_path):
+    # a comparator 2.5 mV high picks a code that the bench did not read over temperature
+    write_trim(tmp_path, best=30, cmp_shift=0.0025, temp_codes=[30, 40])
+    with pytest.raises(ValueError, match="not read"):
+        post.trim(tmp_path)
+
+
+def test_trim_decisions_off_the_search_fail(tmp_path):
+    write_trim(tmp_path, best=37)
+    path = tmp_path / "trim_decisions.txt"
+    lines = path.read_text().splitlines()
+    # the last decision taken at code 63 instead of the code the search tests
+    code = lines[-1].split()[0]
+    lines[-1] = lines[-1].replace(f" {code} ", " 63 ", 1)[:-len(code)] + "63"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError):
+        post.trim(tmp_path)
+
+
+def test_trim_temperature_sweep_off_the_code_sweep_fails(tmp_path):
+    write_trim(tmp_path, best=37)
+    path = tmp_path / "trim_temps.txt"
+    lines = path.read_text().splitlines()
+    # move the 35 C point of the best code's block by 0.1 mV
+    index = next(n for n, line in enumerate(lines) if line.split()[0] == "35.0" and line.split()[2] == "37")
+    temp, out, code = lines[index].split()
+    lines[index] = f" {temp} {float(out) + 1e-4:.9f} {code}"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError, match="35 C"):
+        post.trim(tmp_path)
+
+
+def test_trim_garbled_block_fails(tmp_path):
+    write_trim(tmp_path)
+    path = tmp_path / "trim_temps.txt"
+    path.write_text(path.read_text().replace(" 40\n", " 40.5\n", 1))
+    with pytest.raises(ValueError):
+        post.trim(tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# Supply
+# ------------------------------------------------------------------------------
+
+VOLTS = post.VOLTS
+
+
+def write_supply(folder, slopes, codes=(0, 63, 40)):
+    """slopes maps a code to its output change a volt of supply, about 1.8 V."""
+    lines = [" v-sweep v(out)"]
+    lines += [f" {code} {output(code, 35.0):.9f}" for code in range(64)]
+    (folder / "supply_codes.txt").write_text("\n".join(lines) + "\n")
+    lines = []
+    for code in codes:
+        lines.append(" v-sweep v(out) code")
+        for volt in VOLTS:
+            out = output(code, 35.0) + slopes.get(code, 0.0) * (volt - 1.8)
+            lines.append(f" {volt:.2f} {out:.9f} {code}")
+    (folder / "supply_vdd.txt").write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("slopes, expected", [
+    ({0: 0.002, 63: 0.001}, 0.8),
+    ({0: 0.001, 63: -0.002}, 0.8),
+    ({40: 0.0025}, 1.0),
+])
+def test_supply_takes_largest_shift(tmp_path, slopes, expected):
+    write_supply(tmp_path, slopes)
+    figures = post.supply(tmp_path)
+    assert figures["best_code"] == 40
+    assert figures["shift_c"] == pytest.approx(expected, rel=1e-3)
+
+
+def test_supply_missing_code_fails(tmp_path):
+    write_supply(tmp_path, {}, codes=(0, 40))
+    with pytest.raises(ValueError, match="code 63"):
+        post.supply(tmp_path)
+
+
+def test_supply_repeated_block_fails(tmp_path):
+    write_supply(tmp_path, {}, codes=(0, 63, 40, 40))
+    with pytest.raises(ValueError, match="two blocks"):
+        post.supply(tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# Start-up
+# ------------------------------------------------------------------------------
+
+def write_startup(folder, current=25e-9, tau=1e-4, delay=2e-4):
+    lines = [" time v(out) i(vmon)"]
+    for step in range(301):
+        time = step * 1e-5
+        rise = 0.0 if time < delay else 1.0 - math.exp(-(time - delay) / tau)
+        lines.append(f" {time:.6e} {0.30815 * rise:.9e} {current * rise:.9e}")
+    (folder / "startup_ramp.txt").write_text("\n".join(lines) + "\n")
+    (folder / "run.log").write_text(f"target 0.30815 {current}\n")
+
+
+def test_startup_times(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_RAMP", "1e-5")
+    write_startup(tmp_path)
+    figures = post.startup(tmp_path)
+    # 5 % of the current after 3 tau, 1 mV of 308 mV after ln(308) tau
+    assert figures["bias_ms"] == pytest.approx((2e-4 + 3.0 * 1e-4 - 1e-5) * 1e3, abs=0.011)
+    assert figures["settle_ms"] == pytest.approx((2e-4 + math.log(308.15) * 1e-4) * 1e3, abs=0.011)
+
+
+def test_startup_dead_target_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_RAMP", "1e-5")
+    write_startup(tmp_path, current=1e-9)
+    with pytest.raises(ValueError):
+        post.startup(tmp_path)
+
+
+def test_startup_never_settled_is_whole_run(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_RAMP", "1e-5")
+    write_startup(tmp_path, tau=1e-2)
+    figures = post.startup(tmp_path)
+    assert figures["settle_ms"] == pytest.approx(3.0)
+
+
+# ------------------------------------------------------------------------------
+# Loop
+# ------------------------------------------------------------------------------
+
+def write_loop(folder, state, second_pole):
+    """Closed gain H = A/(1+A) of a two-pole loop A written for the post."""
+    lines = [" frequency real(closed) imag(closed)"]
+    for step in range(81):
+        freq = 10 ** (1 + step / 10)
+        s = 2j * math.pi * freq
+        loop = 1e3 / ((1 + s / (2 * math.pi * 100)) * (1 + s / (2 * math.pi * second_pole)))
+        closed = loop / (1 + loop)
+        lines.append(f" {freq:.6e} {closed.real:.9e} {closed.imag:.9e}")
+    (folder / f"loop_{state}.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_loop_takes_smaller_margin_in_both_orders(tmp_path):
+    # second pole at the unity-gain frequency gives 45 degrees, far above it near 90
+    for idle, search in ((1e5, 1e7), (1e7, 1e5)):
+        write_loop(tmp_path, "idle", idle)
+        write_loop(tmp_path, "search", search)
+        figures = post.loop(tmp_path)
+        assert figures["pm_deg"] == pytest.approx(min(figures["pm_idle_deg"], figures["pm_search_deg"]))
+        assert 45 < figures["pm_deg"] < 55
+
+
+def test_loop_missing_state_fails(tmp_path):
+    write_loop(tmp_path, "idle", 1e7)
+    with pytest.raises(OSError):
+        post.loop(tmp_path)

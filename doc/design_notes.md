@@ -11,6 +11,56 @@ Each entry is a design failure met during the work, with its cause and the fix t
 | Start-up sensed by a chain of NMOS diodes did not start within 3 ms at ss_cold. | No diode chain both draws under 1 nA once running at ff_hot and 2.0 V and beats the junction leakage of the dead state at ss_cold and 1.6 V. | Native start-up devices (nfet_03v3_nvt, gates at vss), which conduct at VGS = 0 in the dead state and are cut off by about −0.4 V and −1 V once the reference runs. |
 | Two PMOS diodes from vdd into x raised the current to 54 nA at ff_hot and did not start ss_cold within 2 ms. | The chain still conducts when the reference runs, and cannot lift x to the 0.95 V it needs. | Removed in favour of the native devices. |
 | A single native device into g settled at 0.17 nA at ss_cold. | It cuts off at g ≈ 0.2 V, and its small current charges the capacitor on x too slowly. | A second native device into x, and the smaller capacitor. |
+| In the whole circuit the native devices left the reference at a few pA: 2.32 ms to start at tt after a 10 µs ramp, and no start within the whole 3 ms and 13 ms runs at ss_cold at either ramp. | The natives charge g and x themselves, and cut off at about 0.26 V, where the loop's own gain lifts a pA current only over several ms against the gate load on vbp. | A sense-gated kick: a minimum PMOS (MK) drives x while a capacitor node s is low, and a unit copy of the reference (MP3) lifts s to vdd once the loop runs, which turns MK off and leaves both at zero current. s starts at vss with the supply at any ramp, and falls to about 0.2 V through the drain junctions when vdd drops, which re-arms the kick. The natives were removed. The startup bench then gave a bias time of 0.107 ms and a settling time of 0.119 ms at ss_cold after a 10 µs ramp, and 0 ms (the reference tracks the ramp) after a 10 ms ramp, at every corner. |
 | Large M1 and M2 gates (W=16 L=2) made g oscillate. | About 1.3 pF on g moved its pole into the loop's crossover. | W=4 L=1. The matching of the reference current suffers, which the ratiometric core tolerates. |
 
-These were met in scratch runs of the reference through `signoff sim` at tt, ss_cold and ff_hot, with 10 µs and 10 ms supply ramps.
+These were met in scratch runs of the reference alone at tt, ss_cold and ff_hot, with 10 µs and 10 ms supply ramps and a power cycle, and in the whole circuit through the startup bench (`signoff sim signoff/tsense.toml startup --schematic`).
+
+## 2 Sensing core (ts_core)
+
+| Failure | Cause | Fix |
+|---|---|---|
+| With A and B devices of equal length (L = 2), V(ptat)/T was 0.68 % high at 0 °C and 0.42 % low at 70 °C against 35 °C, outside the 0.1 % of R1. | Drain-induced barrier lowering: the A device of each pair runs at a higher drain voltage than the B device, which adds about 4.5 mV to each pair's ΔVGS, and that offset does not scale with T. | A devices longer (L = 2.36) than B devices (L = 2), so that the A device's smaller DIBL cancels the term. The best of the swept lengths left 0.046 % at tt, 0.054 % at ss_cold and 0.065 % at ff_hot. |
+| A density ratio taken from a textbook slope factor gave too little output. | The simulated sub-threshold slope factor of nfet_01v8 at these densities is near 1.5, and ΔVGS = n·UT·ln(N). | Current-density ratio N near 14 per pair: B1 and B3 W = 144 against A1 W = 36, with the pair currents set by the feeds. |
+| Feeds made of stacked unit copies gave 0.73 to 0.79 of a unit current. | The stacked copies lose drain headroom at the top pairs, and their output conductance shares the current. | One unit copy (W = 2, L = 4) a pair, each a separate instance. |
+| With the substrate as body (no isolated p-wells), V(ptat)/T was 0.526 % high at 0 °C and 0.448 % low at 70 °C, and the trimmed core read +1.44 °C at 0 °C and −1.54 °C at 70 °C. | The body effect of the upper pairs adds a term that depends on the source voltage and not on T. | Bodies tied to sources, in deep n-well isolated p-wells. The A and B device of a pair then sit in different wells, so the layout must split each well into two pockets mirrored about A1 to give each pair a common centroid (the layout rule of ts_sense). |
+
+The core figures came from a core-only schematic bench (`benches/core.sp`) run through `signoff sim` at tt, ss_cold and ff_hot with body tied to source, and once with the bodies moved to vss.
+
+## 3 Trim DAC (ts_dac)
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Binary weights by device width (W/L scaling) were far from binary. | Narrow PMOS devices carry 4 to 6 times their drawn share of current, and the longest usable L (20 µm) cannot make the small weights. | Current division: a head of two unit copies feeds a series-parallel splitter of 63.5 equal units (W = 4, L = 4), whose branches are binary. |
+| The half-LSB unit made of two units in series gave 0.575 of its target. | Series devices in sub-threshold do not halve the current; the lower device's drain voltage sets it. | One device of W = 4, L = 7.2, sized by simulation to half a unit. |
+| The DAC's leakage showed a current step of several pA at every code. | ngspice's default gmin of 1e-12 S across the off switches, not the circuit. | gmin = 1e-15 in the DAC bench. |
+
+The DAC figures came from `benches/dac.sp` through `signoff sim`: LSB 0.770 nA at tt, DNL 0.023 LSB, monotonic at all three corners; 30 mismatch samples gave a worst DNL of 0.52 LSB.
+
+## 4 Output buffer (ts_buf)
+
+| Failure | Cause | Fix |
+|---|---|---|
+| A simple NMOS current-mirror load left the gain under the 60 dB that a gain error well under 0.1 °C needs. | The load's output conductance. | A self-cascode NMOS load (W = 20, L = 4 over W = 1.5, L = 16), 61 to 69 dB. |
+| The tail source had too little headroom with narrow pair devices. | The PMOS pair's VGS at the 0.3 V common mode, which a narrow device raises. | Pair of four parallel W = 5, L = 8 devices a side, leaving 252 mV for the tail. |
+
+Phase margin 85° at all corners into 2.5 pF, input offset σ 1.01 mV from 30 samples, both from a buffer-only bench through `signoff sim`.
+
+## 5 Comparator (ts_cmp) and trim logic (ts_cal)
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The logic bench counted 73 failures with a synchroniser clocked on the rising edge. | The comparator's decision was sampled in the same edge that moved the code (review finding R2). | Two-flop synchroniser on the falling edge, three clocks a bit. |
+| 19 nA of supply current with cal_en low. | The pull-up that held y high fought the second stage. | A separate switch (MS2) that turns the second stage off with the pull-up. |
+| A systematic input offset. | The second stage's device (M7) was too narrow for the first stage's quiescent drain voltage. | M7 at W = 2.8, L = 1. |
+| Decisions took 80 to 190 µs. | Large gate load of a long M7 on the first stage's output. | Smaller M7 and the pair drawn as nf = 2; 56 to 77 µs. |
+
+The comparator figures came from `benches/cmp.sp` through `signoff sim`: offset σ 0.417 mV referred to the input from 30 samples at tt, cmp held low with 0.01 nA drawn when cal_en is low.
+
+## 6 Benches
+
+| Failure | Cause | Fix |
+|---|---|---|
+| One trim run took about 16 minutes, so the 30 mismatch samples and three corners alone needed over an hour of the machine's eight cores. | signoff runs ngspice in its HSPICE compatibility mode, in which every dc sweep point runs a whole operating-point search from scratch (about 300 Newton iterations with gmin stepping here) instead of starting from the previous point. The same sweep without that mode took about 7 iterations a point. | The trim bench sweeps all 64 codes only at 35 °C, runs the search's six decisions as the logic does, and reads 0 to 70 °C only at the best, picked and reset codes; the supply bench sweeps the supply only at the best code and codes 0 and 63. The posts fail a run whose blocks miss a code that a figure needs, or whose decisions are not the six that the search tests. A trim run then took about 100 s with eight runs sharing the machine. |
+
+The iteration counts came from `rusage totiter` on a copy of the trim deck at tt, run with and without signoff's ngspice start-up file.
