@@ -117,6 +117,7 @@ unless stated otherwise.
        against the core feeds nearly cancels. A part trimmed to code 56 can
        move about ten times more.
      - medium
-     - ``supply`` sweeps vdd at every code and prints the largest shift of the
-       best code, code 0 and code 63 as ``shift_c``.
+     - ``supply`` finds the best code at the corner's supply, sweeps vdd at
+       it and at codes 0 and 63, and prints the largest of the three shifts
+       as ``shift_c``.
      - ``supply`` at every corner.
