@@ -12,7 +12,7 @@ mkdir -p "$out"
 run() {
     name=$1
     figure=$2
-    iverilog -g2012 -Wall -o "$out/$name.vvp" \
+    iverilog -g2012 -Wall -I benches/logic -o "$out/$name.vvp" \
         rtl/ts_cal.sv benches/logic/ts_cal_model.sv "benches/logic/$name.sv"
     vvp -n "$out/$name.vvp" >"$out/$name.log"
     cat "$out/$name.log"

@@ -21,27 +21,7 @@ module ts_cal_reset_tb;
 
     int unknowns = 0;
 
-    ts_cal dut (
-        .clk     (clk),
-        .rst_n   (rst_n),
-        .start   (start),
-        .load    (load),
-        .trim_in (trim_in),
-        .cmp     (cmp),
-        .trim    (trim),
-        .cal_en  (cal_en),
-        .done    (done)
-    );
-
-    ts_cal_model model (
-        .clk     (clk),
-        .trim    (trim),
-        .cal_en  (cal_en),
-        .vref_mv (vref_mv),
-        .cmp     (cmp)
-    );
-
-    always #(PERIOD_NS / 2.0) clk = ~clk;
+    `include "ts_cal_harness.svh"
 
     // --------------------------------------------------------------------------
     // Checks

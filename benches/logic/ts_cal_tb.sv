@@ -23,27 +23,7 @@ module ts_cal_tb;
 
     int failures = 0;
 
-    ts_cal dut (
-        .clk     (clk),
-        .rst_n   (rst_n),
-        .start   (start),
-        .load    (load),
-        .trim_in (trim_in),
-        .cmp     (cmp),
-        .trim    (trim),
-        .cal_en  (cal_en),
-        .done    (done)
-    );
-
-    ts_cal_model model (
-        .clk     (clk),
-        .trim    (trim),
-        .cal_en  (cal_en),
-        .vref_mv (vref_mv),
-        .cmp     (cmp)
-    );
-
-    always #(PERIOD_NS / 2.0) clk = ~clk;
+    `include "ts_cal_harness.svh"
 
     function automatic real out_mv(input real code);
         return ts_cal_law::out_mv(code);
