@@ -54,10 +54,10 @@ def read_blocks(path, names, rows):
     tables = {}
     for block in blocks:
         columns = _columns(path, names, block, rows)
-        keys = set(columns[names[-1]])
-        if len(keys) != 1 or not keys.copy().pop().is_integer():
-            raise ValueError(f"{path}: a block's {names[-1]} column holds {sorted(keys)}, not one whole number")
-        key = int(keys.pop())
+        keys = sorted(set(columns[names[-1]]))
+        if len(keys) != 1 or not keys[0].is_integer():
+            raise ValueError(f"{path}: a block's {names[-1]} column holds {keys}, not one whole number")
+        key = int(keys[0])
         if key in tables:
             raise ValueError(f"{path}: two blocks for {names[-1]} {key}")
         tables[key] = columns
