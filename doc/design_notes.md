@@ -35,7 +35,7 @@ The core figures came from a core-only schematic bench (`benches/core.sp`) run t
 | The half-LSB unit made of two units in series gave 0.575 of its target. | Series devices in sub-threshold do not halve the current; the lower device's drain voltage sets it. | One device of W = 4, L = 7.2, sized by simulation to half a unit. |
 | The DAC's leakage showed a current step of several pA at every code. | ngspice's default gmin of 1e-12 S across the off switches, not the circuit. | gmin = 1e-15 in the DAC bench. |
 
-The DAC figures came from `benches/dac.sp` through `signoff sim`: LSB 0.770 nA at tt, DNL 0.023 LSB, monotonic at all three corners; 30 mismatch samples gave a worst DNL of 0.52 LSB.
+The DAC figures came from the schematic, in `benches/dac.sp` through `signoff sim`: LSB 0.770 nA at tt, DNL 0.023 LSB, monotonic at all three corners; 30 mismatch samples gave a worst DNL of 0.52 LSB.
 
 ## 4 Output buffer (ts_buf)
 
@@ -44,7 +44,7 @@ The DAC figures came from `benches/dac.sp` through `signoff sim`: LSB 0.770 nA a
 | A simple NMOS current-mirror load left the gain under the 60 dB that a gain error well under 0.1 °C needs. | The load's output conductance. | A self-cascode NMOS load (W = 20, L = 4 over W = 1.5, L = 16), 61 to 69 dB. |
 | The tail source had too little headroom with narrow pair devices. | The PMOS pair's VGS at the 0.3 V common mode, which a narrow device raises. | Pair of four parallel W = 5, L = 8 devices a side, leaving 252 mV for the tail. |
 
-Phase margin 85° at all corners into 2.5 pF, input offset σ 1.01 mV from 30 samples, both from a buffer-only bench through `signoff sim`.
+Phase margin 85° at all corners into 2.5 pF and input offset σ 1.01 mV from 30 samples came from a buffer-only schematic deck run in scratch, which is not kept in the project. The project's loop bench (`benches/loop.sp`, the buffer in the whole circuit into 1 pF and the comparator) gave 80.0° to 82.9° in the full run `signoff run signoff/tsense.toml` on the schematic.
 
 ## 5 Comparator (ts_cmp) and trim logic (ts_cal)
 
@@ -55,12 +55,12 @@ Phase margin 85° at all corners into 2.5 pF, input offset σ 1.01 mV from 30 sa
 | A systematic input offset. | The second stage's device (M7) was too narrow for the first stage's quiescent drain voltage. | M7 at W = 2.8, L = 1. |
 | Decisions took 80 to 190 µs. | Large gate load of a long M7 on the first stage's output. | Smaller M7 and the pair drawn as nf = 2; 56 to 77 µs. |
 
-The comparator figures came from `benches/cmp.sp` through `signoff sim`: offset σ 0.417 mV referred to the input from 30 samples at tt, cmp held low with 0.01 nA drawn when cal_en is low.
+The comparator figures came from the schematic, in `benches/cmp.sp` through `signoff sim`: offset σ 0.417 mV referred to the input from 30 samples at tt, cmp held low with 0.01 nA drawn when cal_en is low.
 
 ## 6 Benches
 
 | Failure | Cause | Fix |
 |---|---|---|
-| One trim run took about 16 minutes, so the 30 mismatch samples and three corners alone needed over an hour of the machine's eight cores. | signoff runs ngspice in its HSPICE compatibility mode, in which every dc sweep point runs a whole operating-point search from scratch (about 300 Newton iterations with gmin stepping here) instead of starting from the previous point. The same sweep without that mode took about 7 iterations a point. | The trim bench sweeps all 64 codes only at 35 °C, runs the search's six decisions as the logic does, and reads 0 to 70 °C only at the best, picked and reset codes; the supply bench sweeps the supply only at the best code and codes 0 and 63. The posts fail a run whose blocks miss a code that a figure needs, or whose decisions are not the six that the search tests. A trim run then took about 100 s with eight runs sharing the machine. |
+| One trim run took about 16 minutes in a full run that was stopped after 20 minutes; at that rate the 30 mismatch samples and three corners alone would have needed over an hour of the machine's eight cores. | signoff runs ngspice in its HSPICE compatibility mode, in which every dc sweep point runs a whole operating-point search from scratch (about 300 Newton iterations with gmin stepping here) instead of starting from the previous point. The same sweep without that mode took about 7 iterations a point. | The trim bench sweeps all 64 codes only at 35 °C, runs the search's six decisions as the logic does, and reads 0 to 70 °C only at the best, picked and reset codes; the supply bench sweeps the supply only at the best code and codes 0 and 63. The posts fail a run whose blocks miss a code that a figure needs, or whose decisions are not the six that the search tests. A trim run then took about 100 s with eight runs sharing the machine. |
 
 The iteration counts came from `rusage totiter` on a copy of the trim deck at tt, run with and without signoff's ngspice start-up file.
