@@ -14,19 +14,29 @@ xcore vdd 0 vbp g1 n1 ptat ts_core
 * ------------------------------------------------------------------------------
 * DAC at the design-centre code 40, as unit copies of vbp
 * ------------------------------------------------------------------------------
-* Two unit copies make F = 2I, and eight equal splitters under them send 3/8 of
-* F to g1 and 5/8 to n1. Stacked units were not used, because a stack of unit
-* devices does not give an exact fraction of the unit in these models.
+* Two unit copies make the head current 2I. At code 40 the DAC sends 23.5 of
+* its 75.5 splitter units to g1, close to 5/16 of the head, and the rest to
+* n1, so sixteen equal splitters under the head send 5 to g1 and 11 to n1.
+* Stacked units were not used, because a stack of unit devices does not give
+* an exact fraction of the unit in these models.
 xhead1  head  vbp  vdd   vdd  sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xhead2  head  vbp  vdd   vdd  sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsplg1  g1    0    head  vdd  sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsplg2  g1    0    head  vdd  sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsplg3  g1    0    head  vdd  sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xspln1  n1    0    head  vdd  sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xspln2  n1    0    head  vdd  sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xspln3  n1    0    head  vdd  sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xspln4  n1    0    head  vdd  sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xspln5  n1    0    head  vdd  sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsplg1   g1    0    head  vdd  sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsplg2   g1    0    head  vdd  sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsplg3   g1    0    head  vdd  sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsplg4   g1    0    head  vdd  sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsplg5   g1    0    head  vdd  sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspln1   n1    0    head  vdd  sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspln2   n1    0    head  vdd  sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspln3   n1    0    head  vdd  sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspln4   n1    0    head  vdd  sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspln5   n1    0    head  vdd  sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspln6   n1    0    head  vdd  sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspln7   n1    0    head  vdd  sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspln8   n1    0    head  vdd  sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspln9   n1    0    head  vdd  sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspln10 n1    0    head  vdd  sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspln11 n1    0    head  vdd  sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .control
 set num_threads=1

@@ -118,6 +118,25 @@ def test_largest_lsb_at_top_code():
     assert measure.largest_lsb_c(outs[::-1]) < 0
 
 
+def test_lsb_at_code_grows_with_the_code():
+    outs = ln_law_outs()
+    low = measure.lsb_at_code_c(outs, 10)
+    high = measure.lsb_at_code_c(outs, 50)
+    assert low == pytest.approx((outs[11] - outs[9]) / 2 * 1e3)
+    assert high == pytest.approx((outs[51] - outs[49]) / 2 * 1e3)
+    assert 1.5 < high / low < 3
+
+
+def test_lsb_at_code_ends_use_one_step():
+    outs = ln_law_outs()
+    assert measure.lsb_at_code_c(outs, 0) == pytest.approx((outs[1] - outs[0]) * 1e3)
+    assert measure.lsb_at_code_c(outs, 63) == pytest.approx((outs[63] - outs[62]) * 1e3)
+    with pytest.raises(ValueError):
+        measure.lsb_at_code_c(outs, 64)
+    with pytest.raises(ValueError):
+        measure.lsb_at_code_c(outs[:40], 10)
+
+
 def test_trip_offset_sign():
     vrefs = [0.300 + 0.0001 * step for step in range(100)]
     above = [0.305 - 0.001 > vref for vref in vrefs]

@@ -123,6 +123,16 @@ def largest_lsb_c(outs):
     return max(steps)
 
 
+def lsb_at_code_c(outs, code):
+    """Mean of the output steps on either side of code, in kelvin of reading."""
+    _check_codes(outs)
+    if not 0 <= code < CODES:
+        raise ValueError(f"code {code} is outside 0 to {CODES - 1}")
+    low = max(code - 1, 0)
+    high = min(code + 1, CODES - 1)
+    return (outs[high] - outs[low]) / (high - low) / SLOPE_V_PER_K
+
+
 def trip_offset_v(vrefs, above, out):
     """out minus the vref at which cmp falls, interpolated between sweep points."""
     if len(vrefs) != len(above) or len(vrefs) < 2:

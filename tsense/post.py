@@ -48,6 +48,7 @@ def trim(folder):
         "best_code": best,
         "search_code": picked,
         "lsb_max_c": measure.largest_lsb_c(at_35),
+        "lsb_best_c": measure.lsb_at_code_c(at_35, best),
         "cmp_offset_mv": offset * 1e3,
         "error_c": abs(measure.worst_error_c(TEMPS_C, by_code[best])),
         "error_cmp_c": abs(measure.worst_error_c(TEMPS_C, by_code[picked])),

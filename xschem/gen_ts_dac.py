@@ -5,6 +5,7 @@ import sys
 
 UNIT_W, UNIT_L = 4, 4
 HALF_L = 7.2
+DUMP = 12
 HEAD_W, HEAD_L = 2, 4
 SWITCH = {0: (0.42, 1), 1: (0.42, 1), 2: (0.42, 1), 3: (0.42, 1),
           4: (0.42, 1), 5: (0.42, 1), "h": (0.42, 1)}
@@ -90,6 +91,14 @@ for k in range(6):
         mos("pfet", x, yy, f"MU{k}_{j}", f"d{k}", "vbp", "head", "vdd",
             UNIT_W, UNIT_L, "unit splitter, area for matching")
     y += ROW * max(1, (2 ** k) // 8) + 120
+
+text(0, y - 80, f"dump: {DUMP} units always to n1", 0.3)
+text(1200, y - 120, "The dump units take their share of the head straight to n1, which sets the\n"
+     "full scale F to 2I x 63.5 / (63.5 + DUMP) and the LSB near 0.6 C at the design centre.", 0.2)
+for j in range(DUMP):
+    mos("pfet", 100 + COL * (j % 8), y + ROW * (j // 8), f"MUD{j}", "n1", "vbp", "head", "vdd",
+        UNIT_W, UNIT_L, "unit splitter, no switch")
+y += ROW * ((DUMP + 7) // 8) + 120
 
 text(0, y - 80, "half unit", 0.3)
 mos("pfet", 100, y, "MUH", "dh", "vbp", "head", "vdd", UNIT_W, HALF_L,

@@ -103,28 +103,3 @@ T {s starts at vss with the supply, so MK drives x until the loop runs
 and MP3 lifts s to vdd, at any ramp. Off, no current flows in either.
 When vdd falls, s drops to about 0.2 V through the drain junctions of
 MP3 and MK, which re-arms the kick for the next power-up.} 540 430 0 0 0.2 0.2 {}
-T {Estimated wire loads, not drawn} 0 460 0 0 0.3 0.3 {}
-C {capa.sym} 0 560 0 0 {name=CWX value=3f}
-C {lab_pin.sym} 0 530 0 0 {name=l50 lab=x}
-C {lab_pin.sym} 0 590 0 0 {name=l51 lab=vss}
-T {estimate} -20 610 0 0 0.2 0.2 {}
-C {capa.sym} 150 560 0 0 {name=CWY value=2f}
-C {lab_pin.sym} 150 530 0 0 {name=l52 lab=y}
-C {lab_pin.sym} 150 590 0 0 {name=l53 lab=vss}
-T {estimate} 130 610 0 0 0.2 0.2 {}
-C {capa.sym} 300 560 0 0 {name=CWG value=4f}
-C {lab_pin.sym} 300 530 0 0 {name=l54 lab=g}
-C {lab_pin.sym} 300 590 0 0 {name=l55 lab=vss}
-T {estimate} 280 610 0 0 0.2 0.2 {}
-C {capa.sym} 450 560 0 0 {name=CWR value=5f}
-C {lab_pin.sym} 450 530 0 0 {name=l56 lab=r}
-C {lab_pin.sym} 450 590 0 0 {name=l57 lab=vss}
-T {estimate} 430 610 0 0 0.2 0.2 {}
-C {capa.sym} 600 560 0 0 {name=CWB value=10f}
-C {lab_pin.sym} 600 530 0 0 {name=l58 lab=vbp}
-C {lab_pin.sym} 600 590 0 0 {name=l59 lab=vss}
-T {estimate} 580 610 0 0 0.2 0.2 {}
-C {capa.sym} 750 560 0 0 {name=CWS value=2f}
-C {lab_pin.sym} 750 530 0 0 {name=l62 lab=s}
-C {lab_pin.sym} 750 590 0 0 {name=l63 lab=vss}
-T {estimate} 730 610 0 0 0.2 0.2 {}
