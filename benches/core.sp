@@ -5,11 +5,14 @@
 
 vdd vdd 0 {vdd}
 
+.include ../spice/ts_pockets.spice
+
 * ------------------------------------------------------------------------------
 * Reference and core
 * ------------------------------------------------------------------------------
-xbias vdd 0 vbp ts_bias
-xcore vdd 0 vbp g1 n1 ptat ts_core
+xbias    vdd 0 vbp ts_bias
+xcore    vdd 0 vbp g1 n1 n2 ptat ts_core
+xpockets vdd n1 n2 ptat         ts_pockets
 
 * ------------------------------------------------------------------------------
 * DAC at the design-centre code 40, as unit copies of vbp

@@ -3,6 +3,7 @@
 * ==============================================================================
 
 .include ../spice/ts_sense.spice
+.include ../spice/ts_pockets.spice
 .include drivers.spice
 
 .param vref=0.30815
@@ -19,11 +20,12 @@ rref  vref_src vref 10k
 cload out 0 1p
 
 * ts_top with a test source between the core and the buffer
-xsense vdd 0 vbp g1 n1 ptat                                          ts_sense
-xdac   vdd 0 vbp trim5 trim4 trim3 trim2 trim1 trim0 cal_en g1 n1    ts_dac
-vtest  ptat ptat_in dc 0 ac 1
-xbuf   vdd 0 vbp ptat_in out                                         ts_buf
-xcmp   vdd 0 vbp cal_en out vref cmp                                 ts_cmp
+xsense   vdd 0 vbp g1 n1 n2 ptat                                                   ts_sense
+xpockets vdd n1 n2 ptat                                                            ts_pockets
+xdac     vdd 0 vbp trim5 trim4 trim3 trim2 trim1 trim0 cal_en g1 n1                ts_dac
+vtest    ptat ptat_in dc 0 ac 1
+xbuf     vdd 0 vbp ptat_in out                                                     ts_buf
+xcmp     vdd 0 vbp cal_en out vref cmp                                             ts_cmp
 
 .control
 set num_threads=1

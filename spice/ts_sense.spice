@@ -6,9 +6,10 @@
 * n1, A2 n1 and B2 n2, A3 n2 and B3 ptat), so no pair can be drawn common
 * centroid inside one pocket. The layout must split each isolated p-well into
 * two equal deep n-well pockets mirrored about A1 (ptat, n2, n1, A1, n1, n2,
-* ptat) and halve every device between them.
+* ptat) and halve every device between them. n2 is a port only so that the
+* pocket junctions of ts_pockets can reach it from outside the drawn cell.
 
-.subckt ts_sense vdd vss vbp g1 n1 ptat
+.subckt ts_sense vdd vss vbp g1 n1 n2 ptat
 xbias vdd vss vbp             ts_bias
-xcore vdd vss vbp g1 n1 ptat  ts_core
+xcore vdd vss vbp g1 n1 n2 ptat  ts_core
 .ends ts_sense

@@ -12,7 +12,8 @@ C {iopin.sym} -200 -520 0 0 {name=p2 lab=vss}
 C {iopin.sym} -200 -480 0 0 {name=p3 lab=vbp}
 C {iopin.sym} -200 -440 0 0 {name=p4 lab=g1}
 C {iopin.sym} -200 -400 0 0 {name=p5 lab=n1}
-C {iopin.sym} -200 -360 0 0 {name=p6 lab=ptat}
+C {iopin.sym} -200 -380 0 0 {name=p6 lab=n2}
+C {iopin.sym} -200 -360 0 0 {name=p7 lab=ptat}
 T {Feeds: one unit copy of vbp per pair} 0 -560 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -460 0 0 {name=MF1 L=4 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -490 0 1 {name=l1 lab=vdd}

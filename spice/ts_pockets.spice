@@ -1,0 +1,26 @@
+* ==============================================================================
+* ts_pockets.spice  -  p-well to deep n-well junctions of the drawn core
+* ==============================================================================
+
+* Magic extracts the isolated p-wells of ts_sense as capacitance only, so the
+* junction of each pocket into its deep n-well (at vdd) is placed here, beside
+* ts_sense and outside the drawn cell. Areas in um2, perimeters in um.
+* Until the layout script prints its figures these are floorplan estimates.
+
+* The kit's subcircuit sky130_fd_pr__model__parasitic__diode_pw2dn carries a
+* series resistance of 0.9 nohm um2, which leaves microamps of rounding error
+* at these nodes and a false operating point. Its twin without the resistor
+* (the kit's pw2dn_noresistor model, loaded by the sign-off configuration)
+* is used instead, with its junction capacitance scaled by the combined
+* models' p-well to deep n-well corner factor.
+.param sky130_fd_pr__model__parasitic__diode_pw2dn__ajunction_mult = {sw_func_pw_dnw_cj}
+.param sky130_fd_pr__model__parasitic__diode_pw2dn__pjunction_mult = {sw_func_pw_dnw_cj}
+
+.subckt ts_pockets vdd n1 n2 ptat
+dleft_n1     n1    vdd  sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor  area=500  pj=160
+dright_n1    n1    vdd  sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor  area=500  pj=160
+dleft_n2     n2    vdd  sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor  area=340  pj=110
+dright_n2    n2    vdd  sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor  area=340  pj=110
+dleft_ptat   ptat  vdd  sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor  area=300  pj=100
+dright_ptat  ptat  vdd  sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor  area=300  pj=100
+.ends ts_pockets
