@@ -2,6 +2,7 @@
 * ==============================================================================
 * dac.sp  -  ts_dac step size, linearity and constant sum
 * ==============================================================================
+* At code 0, n1 takes only the twelve dump units and the switches' leakage.
 * Off-switch leakage is a few pA, so the default 1 pS gmin across every
 * junction would swamp it.
 .option gmin=1e-15
@@ -56,7 +57,7 @@ let dnl   = vecmax(abs(step / lsb - 1))
 let smin  = vecmin(step / lsb)
 let span  = (vecmax(total) - vecmin(total)) / mean(total) * 100
 let lsb_na = lsb * 1e9
-let leak_n1_pa = x[0] * 1e12
+let dump_na = x[0] * 1e9
 let idac_na = mean(total) * 1e9
 
 * cal_en low, half unit to n1
@@ -79,7 +80,7 @@ echo "min_step_lsb = $&dc1.smin"
 echo "sum_change_pct = $&sum_change_pct"
 echo "half_lsb = $&half_lsb"
 echo "idac_na = $&dc1.idac_na"
-echo "leak_n1_pa = $&dc1.leak_n1_pa"
+echo "dump_na = $&dc1.dump_na"
 echo "leak_g1_pa = $&leak_g1_pa"
 .endc
 .end

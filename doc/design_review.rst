@@ -9,8 +9,9 @@ TS1 Design Review Findings
 1 Findings
 ==========
 
-The plan was reviewed twice before design work. Each finding below was shown
-by a worked case, and the plan was changed to remove it. The last column names
+The plan was reviewed twice before design work, and once more before the core
+was drawn (findings L1 to L5). Each finding below was shown by a worked case,
+and the plan was changed to remove it. The last column names
 the test or run that shows the fix in this project, or what that run still
 waits on. Runs named there are ``signoff`` benches of ``signoff/tsense.toml``
 unless stated otherwise.
@@ -121,3 +122,43 @@ unless stated otherwise.
        it and at codes 0 and 63, and prints the largest of the three shifts
        as ``shift_c``.
      - ``supply`` at every corner.
+   * - L1
+     - MA2 (nf = 5), MB2 (nf = 29) and MA3 (nf = 3) cannot be halved between
+       the two pockets, so pairs 2 and 3 land off the common centroid, and
+       odd arrays end on a drain.
+     - high
+     - Every split device has an even finger count of 4 um fingers (MB1 36,
+       MA2 4, MB2 24, MA3 2, MB3 24), and MA1 has 10 fingers with MB1 kept in
+       ratio. Pair 3 keeps its ratio exactly, pair 2 moves from 5.8 to 6.0,
+       and the code was re-centred by simulation.
+     - ``core`` (flatness 0.048 % at tt) and ``trim`` (best code 39 at tt)
+       after the change, and LVS of the drawn ts_sense in
+       ``signoff/ts_sense.toml``.
+   * - L2
+     - The model stops at ptat while the agreement row compares readings of
+       out, and 60 dB of buffer gain alone leaves out 0.1 % low.
+     - high
+     - Both sides are compared at out, with the buffer as transistors or its
+       gain and offset carried from a block simulation.
+     - The model bench, not built yet and listed as pending.
+   * - L3
+     - The drain factor of A1 entered the model with the wrong sign.
+     - medium
+     - The model uses ln(1/d), with d solved from its own V(n1), fitted at
+       the design-centre code and checked at codes 0 and 63.
+     - The model bench at codes 0, 40 and 63, not built yet and listed as
+       pending.
+   * - L4
+     - No netlist held the p-well to deep n-well junctions, so the leakage
+       term of the budget could not be checked.
+     - low
+     - ts_pockets places the kit's p-well to deep n-well junction model
+       beside ts_sense in ts_top, one diode a pocket, cathode at vdd, with
+       the areas and perimeters that the layout script prints.
+     - ``leak`` at ff_hot, and the leakage term of ``make budget``.
+   * - L5
+     - The restore run loads the reset code, so a dead load still passes.
+     - low
+     - The restore run loads codes 8 and 56 and judges out against each
+       code's operating point, with a planted fault that ties load low.
+     - The restore run, not built yet and listed as pending.

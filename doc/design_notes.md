@@ -34,8 +34,9 @@ The core figures came from a core-only schematic bench (`benches/core.sp`) run t
 | Binary weights by device width (W/L scaling) were far from binary. | Narrow PMOS devices carry 4 to 6 times their drawn share of current, and the longest usable L (20 µm) cannot make the small weights. | Current division: a head of two unit copies feeds a series-parallel splitter of 63.5 equal units (W = 4, L = 4), whose branches are binary. |
 | The half-LSB unit made of two units in series gave 0.575 of its target. | Series devices in sub-threshold do not halve the current; the lower device's drain voltage sets it. | One device of W = 4, L = 7.2, sized by simulation to half a unit. |
 | The DAC's leakage showed a current step of several pA at every code. | ngspice's default gmin of 1e-12 S across the off switches, not the circuit. | gmin = 1e-15 in the DAC bench. |
+| The LSB at the typical best code was 0.69 °C, against the 0.6 °C of the specification's DAC. | With F = 2I the LSB at the ln-midpoint of the range is nUT·(F/63.5)/√(I(I + F)), 15 % above 0.6 °C, and the range (about ±20 °C) was far wider than the untrimmed spread needs. | Twelve more splitter units under the head that always feed n1, so F = 2I·63.5/75.5 ≈ 1.68I while the DAC still draws 2I at every code. The LSB at the best code (39) is 0.60 °C, the largest reachable LSB 0.97 °C and the range 36 °C (schematic, `signoff sim signoff/tsense.toml trim --corner tt --schematic --samples 0`). |
 
-The DAC figures came from the schematic, in `benches/dac.sp` through `signoff sim`: LSB 0.770 nA at tt, DNL 0.023 LSB, monotonic at all three corners; 30 mismatch samples gave a worst DNL of 0.52 LSB.
+The DAC figures came from the schematic, in `benches/dac.sp` through `signoff sim`. With F = 2I they were an LSB of 0.770 nA at tt, DNL 0.023 LSB, monotonic at all three corners, and a worst DNL of 0.52 LSB in 30 mismatch samples. With the dump units the LSB is 0.647 nA and the DNL 0.023 LSB at tt, and n1 takes 7.84 nA at code 0 (`signoff sim signoff/tsense.toml dac --corner tt --schematic --samples 0`).
 
 ## 4 Output buffer (ts_buf)
 
@@ -64,3 +65,10 @@ The comparator figures came from the schematic, in `benches/cmp.sp` through `sig
 | One trim run took about 16 minutes in a full run that was stopped after 20 minutes; at that rate the 30 mismatch samples and three corners alone would have needed over an hour of the machine's eight cores. | signoff runs ngspice in its HSPICE compatibility mode, in which every dc sweep point runs a whole operating-point search from scratch (about 300 Newton iterations with gmin stepping here) instead of starting from the previous point. The same sweep without that mode took about 7 iterations a point. | The trim bench sweeps all 64 codes only at 35 °C, runs the search's six decisions as the logic does, and reads 0 to 70 °C only at the best, picked and reset codes; the supply bench sweeps the supply only at the best code and codes 0 and 63. The posts fail a run whose blocks miss a code that a figure needs, or whose decisions are not the six that the search tests. A trim run then took about 100 s with eight runs sharing the machine. |
 
 The iteration counts came from `rusage totiter` on a copy of the trim deck at tt, run with and without signoff's ngspice start-up file.
+
+## 7 Drawn core (ts_sense)
+
+| Failure | Cause | Fix |
+|---|---|---|
+| With the kit's p-well to deep n-well diode subcircuit beside the core, the operating point was false (n1 at −26 mV, 1.3 µA in MA2) and the trim bench's operating point failed. | The subcircuit's diode has a series resistance of 0.9 nΩ·µm², so a pocket of 500 µm² puts about 6·10¹¹ S between the p-well and an inner node, and rounding in the solver leaves microamps of error at nodes that carry nanoamps. | The kit's own pw2dn model without the resistor (pw2dn_noresistor), loaded by the sign-off configuration, with its capacitance scaled by the combined models' corner factor. The core bench then gave 0.048 % flatness at tt (schematic, `signoff sim signoff/tsense.toml core --corner tt --schematic`). |
+| MA2 (nf = 5), MB2 (nf = 29) and MA3 (nf = 3) could not be halved between the two pockets of their wells (design review L1). | Odd finger counts. | Even counts of 4 µm fingers: MA1 10 with MB1 36, MA2 4 with MB2 24, MA3 2 with MB3 24. Pair 3 keeps its density ratio, pair 2 moves from 5.8 to 6.0 and MA1's wider gate lowers N1, so together with the DAC's new full scale the typical best code stays at 39, next to the ln-midpoint of the range (schematic, `signoff sim signoff/tsense.toml trim --corner tt --schematic --samples 0`). |
