@@ -11,7 +11,7 @@ LEAVES   := ts_bias ts_core ts_dac ts_buf ts_cmp
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists logic typical pytest signoff test clean
+.PHONY: all netlists logic typical pytest signoff test crossings clean layout budget
 
 all: netlists logic typical
 
@@ -44,6 +44,25 @@ typical: netlists logic
 	@cat $(BUILD)/signoff/tsense.sim.calibrate/spec/calibrate/tt_temp_35/summary.txt
 
 # ------------------------------------------------------------------------------
+# Layout of ts_sense
+# ------------------------------------------------------------------------------
+
+layout:
+	@mkdir -p $(BUILD)/gds
+	cd $(BUILD)/gds && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+		$(CURDIR)/layout/ts_sense.tcl $(CURDIR)/$(BUILD)/gds/ts_sense.gds >ts_sense.log 2>&1 </dev/null \
+		|| { tail -20 ts_sense.log; exit 1; }
+	@test -s $(BUILD)/gds/ts_sense.gds || { tail -20 $(BUILD)/gds/ts_sense.log; exit 1; }
+	@cat $(BUILD)/gds/ts_sense_pockets.txt
+
+# ------------------------------------------------------------------------------
+# Error budget against the runs that check it
+# ------------------------------------------------------------------------------
+
+budget:
+	$(PYTHON) -m tsense.budget
+
+# ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
@@ -55,6 +74,31 @@ signoff: netlists logic
 	echo; echo "signoff/pending:"; sed 's/^/  /' signoff/pending; exit $$status
 
 test: pytest signoff
+
+# ------------------------------------------------------------------------------
+# Crossed corners, outside CI
+# ------------------------------------------------------------------------------
+
+# One bench at one corner a run, three runs at a time. The trim bench leaves
+# its mismatch rows out. Each run's command, exit status and printout go into
+# build/crossings.txt, and the target fails if any run failed.
+crossings: netlists
+	@rm -rf $(BUILD)/crossings && mkdir -p $(BUILD)/crossings
+	@for bench in trim startup loop cmp dac core; do \
+	  for corner in ss_cold ff_hot_low ff_hot_rc_high ss_cold_rc_low sf_cold fs_cold; do \
+	    echo $$bench $$corner; \
+	  done; \
+	done | xargs -P 3 -n 2 sh -c ' \
+	  run=$(BUILD)/crossings/$$0.$$1; \
+	  command="signoff sim -j 1 benches/crossings.toml $$0 --corner $$1 --schematic --out $$run"; \
+	  [ $$0 = trim ] && command="$$command --samples 0"; \
+	  $$command >$$run.log 2>&1; status=$$?; \
+	  { echo "$$ $$command"; echo "exit $$status"; cat $$run.log; echo; } >$$run.record; \
+	  echo "$$0 at $$1: exit $$status"'
+	@status=0; for record in $(BUILD)/crossings/*.record; do \
+	  cat $$record; grep -qx 'exit 0' $$record || status=1; \
+	done >$(BUILD)/crossings.txt; \
+	echo "Records in $(BUILD)/crossings.txt"; exit $$status
 
 clean:
 	rm -rf $(BUILD)

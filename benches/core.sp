@@ -5,13 +5,13 @@
 
 vdd vdd 0 {vdd}
 
+.include ../spice/ts_sense.spice
 .include ../spice/ts_pockets.spice
 
 * ------------------------------------------------------------------------------
 * Reference and core
 * ------------------------------------------------------------------------------
-xbias    vdd 0 vbp ts_bias
-xcore    vdd 0 vbp g1 n1 n2 ptat ts_core
+xsense   vdd 0 vbp g1 n1 n2 ptat ts_sense
 xpockets vdd n1 n2 ptat         ts_pockets
 
 * ------------------------------------------------------------------------------
@@ -43,7 +43,7 @@ xspln11 n1    0    head  vdd  sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.
 
 .control
 set num_threads=1
-save v(ptat) v(xcore.g3) v(head) v(vdd)
+save v(ptat) v(xsense.xcore.g3) v(head) v(vdd)
 dc temp 0 70 35
 
 * V(ptat)/T against its 35 C value
@@ -63,8 +63,8 @@ let slope35_uv = ratio35 * 1e6
 let slope70_uv = ratio70 * 1e6
 
 * feed and DAC head headroom at 0 C
-let g3_0_mv    = v(xcore.g3)[0] * 1e3
-let sd3_0_mv   = (v(vdd)[0] - v(xcore.g3)[0]) * 1e3
+let g3_0_mv    = v(xsense.xcore.g3)[0] * 1e3
+let sd3_0_mv   = (v(vdd)[0] - v(xsense.xcore.g3)[0]) * 1e3
 let head_0_mv  = (v(vdd)[0] - v(head)[0]) * 1e3
 
 echo "flat_pct = $&flat_pct"

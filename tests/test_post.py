@@ -3,6 +3,8 @@
 # ==============================================================================
 
 import math
+import pathlib
+import shutil
 
 import pytest
 
@@ -245,3 +247,49 @@ def test_loop_missing_state_fails(tmp_path):
     write_loop(tmp_path, "idle", 1e7)
     with pytest.raises(OSError):
         post.loop(tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# Drawn reference start-up
+# ------------------------------------------------------------------------------
+
+CASES = pathlib.Path(__file__).parent / "cases"
+
+
+def write_sense(folder, target):
+    shutil.copy(CASES / "sense_ramp.txt", folder / "sense_ramp.txt")
+    (folder / "run.log").write_text(f"target {target}\n")
+
+
+def test_sense_time_after_ramp(tmp_path, monkeypatch):
+    # the case rises from 0.2 to 0.4 ms and is first within 5 % at 0.4 ms
+    monkeypatch.setenv("SIGNOFF_RAMP", "1e-5")
+    write_sense(tmp_path, 25e-9)
+    figures = post.sense(tmp_path)
+    assert figures["bias_ms"] == pytest.approx(0.39, abs=1e-6)
+    assert figures["bias_target_na"] == pytest.approx(25.0)
+
+
+def test_sense_never_there_is_whole_run(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_RAMP", "1e-5")
+    write_sense(tmp_path, 30e-9)
+    assert post.sense(tmp_path)["bias_ms"] == pytest.approx(1.0)
+
+
+def test_sense_dead_target_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_RAMP", "1e-5")
+    write_sense(tmp_path, 1e-9)
+    with pytest.raises(ValueError, match="half the typical"):
+        post.sense(tmp_path)
+
+
+def test_sense_garbled_inputs_fail(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_RAMP", "1e-5")
+    write_sense(tmp_path, 25e-9)
+    (tmp_path / "run.log").write_text("target\n")
+    with pytest.raises(ValueError):
+        post.sense(tmp_path)
+    (tmp_path / "sense_ramp.txt").unlink()
+    (tmp_path / "run.log").write_text("target 2.5e-08\n")
+    with pytest.raises(OSError):
+        post.sense(tmp_path)

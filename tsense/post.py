@@ -74,18 +74,29 @@ def supply(folder):
 def startup(folder):
     out, current = _echoed(folder, "target", 2)
     ramp = measure.read_table(folder / "startup_ramp.txt", ["time", "v(out)", "i(vmon)"])
+    figures = _reference_start(ramp["time"], ramp["i(vmon)"], current)
+    settle = measure.settle_time(ramp["time"], ramp["v(out)"], out, 1e-3)
+    figures["out_target_mv"] = out * 1e3
+    figures["settle_ms"] = ramp["time"][-1] * 1e3 if settle is None else settle * 1e3
+    return figures
+
+
+def sense(folder):
+    current = _echoed(folder, "target")
+    ramp = measure.read_table(folder / "sense_ramp.txt", ["time", "i(vmon)"])
+    return _reference_start(ramp["time"], ramp["i(vmon)"], current)
+
+
+def _reference_start(times, currents, current):
+    """bias_ms of a supply ramp: when the reference current is within 5 % of
+    a working-state operating point, or the whole run if it never gets there."""
     if current < measure.TYPICAL_REFERENCE_A / 2:
         raise ValueError(f"the working-state operating point holds {current:.3g} A, under half the typical reference current")
     ramp_s = float(os.environ["SIGNOFF_RAMP"])
-    times, currents = ramp["time"], ramp["i(vmon)"]
-    whole_ms = times[-1] * 1e3
-    settle = measure.settle_time(times, ramp["v(out)"], out, 1e-3)
     bias = measure.settle_time(times, currents, current, 0.05 * current)
     return {
-        "out_target_mv": out * 1e3,
         "bias_target_na": current * 1e9,
-        "settle_ms": whole_ms if settle is None else settle * 1e3,
-        "bias_ms": whole_ms if bias is None else max(bias - ramp_s, 0.0) * 1e3,
+        "bias_ms": times[-1] * 1e3 if bias is None else max(bias - ramp_s, 0.0) * 1e3,
     }
 
 
@@ -121,7 +132,7 @@ def _check_sweep(values, expected, what):
         raise ValueError(f"{what} {values}, expected {expected}")
 
 
-BENCHES = {"trim": trim, "supply": supply, "startup": startup, "loop": loop}
+BENCHES = {"trim": trim, "supply": supply, "startup": startup, "sense": sense, "loop": loop}
 
 
 def main(argv):
