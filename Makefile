@@ -82,7 +82,7 @@ test: pytest signoff
 # One bench at one corner a run, three runs at a time. The trim bench leaves
 # its mismatch rows out. Each run's command, exit status and printout go into
 # build/crossings.txt, and the target fails if any run failed.
-crossings: netlists
+crossings: netlists layout
 	@rm -rf $(BUILD)/crossings && mkdir -p $(BUILD)/crossings
 	@for bench in trim startup loop cmp dac core; do \
 	  for corner in ss_cold ff_hot_low ff_hot_rc_high ss_cold_rc_low sf_cold fs_cold; do \
@@ -90,7 +90,7 @@ crossings: netlists
 	  done; \
 	done | xargs -P 3 -n 2 sh -c ' \
 	  run=$(BUILD)/crossings/$$0.$$1; \
-	  command="signoff sim -j 1 benches/crossings.toml $$0 --corner $$1 --schematic --out $$run"; \
+	  command="signoff sim -j 1 benches/crossings.toml $$0 --corner $$1 --out $$run"; \
 	  [ $$0 = trim ] && command="$$command --samples 0"; \
 	  $$command >$$run.log 2>&1; status=$$?; \
 	  { echo "$$ $$command"; echo "exit $$status"; cat $$run.log; echo; } >$$run.record; \
