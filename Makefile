@@ -11,7 +11,7 @@ LEAVES   := ts_bias ts_core ts_dac ts_buf ts_cmp
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists logic typical pytest signoff test crossings clean layout budget
+.PHONY: all netlists logic typical pytest signoff test crossings clean layout budget budget-runs
 
 all: netlists logic typical
 
@@ -38,9 +38,9 @@ logic:
 # Whole circuit at typical
 # ------------------------------------------------------------------------------
 
-typical: netlists logic
-	signoff sim signoff/tsense.toml calibrate --corner tt --schematic >$(BUILD)/typical.log 2>&1 || { tail -20 $(BUILD)/typical.log; exit 1; }
-	@echo; echo "Whole circuit at typical, trimmed by ts_cal at 35 C (schematic):"; echo
+typical: netlists logic layout
+	signoff sim signoff/tsense.toml calibrate --corner tt >$(BUILD)/typical.log 2>&1 || { tail -20 $(BUILD)/typical.log; exit 1; }
+	@echo; echo "Whole circuit at typical, trimmed by ts_cal at 35 C (extracted ts_sense):"; echo
 	@cat $(BUILD)/signoff/tsense.sim.calibrate/spec/calibrate/tt_temp_35/summary.txt
 
 # ------------------------------------------------------------------------------
@@ -62,6 +62,10 @@ layout:
 budget:
 	$(PYTHON) -m tsense.budget
 
+# the runs that the budget reads, two at a time
+budget-runs: netlists layout
+	$(PYTHON) -m tsense.budget --commands | xargs -P 2 -I COMMAND sh -c 'COMMAND >/dev/null 2>&1 || echo "failed: COMMAND"'
+
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
@@ -69,7 +73,7 @@ budget:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists logic
+signoff: netlists logic layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo; echo "signoff/pending:"; sed 's/^/  /' signoff/pending; exit $$status
 

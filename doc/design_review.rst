@@ -57,8 +57,10 @@ unless stated otherwise.
      - high
      - Both start-up figures are judged against a working-state operating
        point whose reference current must exceed half its typical value.
-     - ``startup`` (the post fails a target under 12.5 nA). The planted
-       start-up fault is not built yet and is listed as pending.
+     - ``startup`` (the post fails a target under 12.5 nA), ``sense`` in
+       ``signoff/ts_sense.toml`` on the drawn cell alone, and the planted
+       fault ``fault_startup_open``, which cuts MK's drain and must fail
+       bias_startup.
    * - R5
      - trim reset to a fixed code with no way to restore a stored one.
      - high
@@ -90,7 +92,8 @@ unless stated otherwise.
      - The area was underestimated by about 1.5 times.
      - medium
      - ts_sense budgeted at 8,000 µm² from its device list.
-     - The drawn ts_sense, not built yet.
+     - The project row ``sense_area`` of ``signoff/ts_sense.toml`` holds
+       the drawn cell's bounding box within 8,000 µm².
    * - R10
      - The drain factor of A1 moves with the code by up to 0.46 mV.
      - low
@@ -112,7 +115,9 @@ unless stated otherwise.
        pockets mirrored about A1 (ptat, n2, n1, A1, n1, n2, ptat), with each
        device's units halved between them. The area budget is redone with
        deep n-well spacing.
-     - The drawn ts_sense, not built yet and listed as pending.
+     - The drawn ts_sense (``layout/ts_sense.tcl``), with DRC, LVS and
+       extraction in ``signoff/ts_sense.toml``, and the planted layout fault
+       ``fault_layout`` (half of B2 in the n1 well), which LVS must catch.
    * - S2
      - The supply shift was measured at the reset code, where DAC drift
        against the core feeds nearly cancels. A part trimmed to code 56 can

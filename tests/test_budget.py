@@ -129,6 +129,14 @@ def test_reads_a_figure_and_its_netlist(tmp_path):
     assert figures.used[RUN] == "schematic"
 
 
+def test_extracted_core_is_named(tmp_path):
+    write_run(tmp_path, "untrimmed_c = 0.9\n")
+    (tmp_path / RUN.folder / "netlists" / "ts_sense.spice").write_text("* extracted\n")
+    figures = budget.Figures(tmp_path)
+    figures.nominal(RUN, ["untrimmed_c"])
+    assert figures.used[RUN] == "extracted"
+
+
 def test_missing_figure_fails_with_the_command(tmp_path):
     write_run(tmp_path, "lsb_max_c = 0.97\n")
     with pytest.raises(budget.BudgetError) as error:
@@ -140,7 +148,7 @@ def test_missing_figure_fails_with_the_command(tmp_path):
 def test_missing_run_fails(tmp_path):
     with pytest.raises(budget.BudgetError) as error:
         budget.Figures(tmp_path).nominal(RUN, ["untrimmed_c"])
-    assert "signoff sim signoff/tsense.toml trim --corner tt" in str(error.value)
+    assert "signoff sim -j 1 signoff/tsense.toml trim --corner tt" in str(error.value)
 
 
 @pytest.mark.parametrize("value", ["nan", "0.9x", "-", "inf"])

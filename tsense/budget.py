@@ -261,7 +261,7 @@ class Run:
 
     @property
     def command(self):
-        words = ["signoff sim", CONFIG, self.bench, "--corner", self.corner, "--schematic"]
+        words = ["signoff sim -j 1", CONFIG, self.bench, "--corner", self.corner]
         if self.bench == "cmp":
             words += ["--samples", str(SAMPLES)]
         elif not self.samples:
@@ -316,7 +316,7 @@ def netlist_kind(run_folder):
         raise BudgetError(f"{folder}: no netlists")
     if all(name.endswith(".schematic.spice") for name in names):
         return "schematic"
-    if any("extract" in name or "layout" in name for name in names):
+    if "ts_sense.spice" in names:
         return "extracted"
     raise BudgetError(f"{folder}: netlists {sorted(names)} are neither schematic nor extracted")
 
@@ -384,6 +384,7 @@ SUPPLY = {corner: Run("supply", corner, at_35=True) for corner in ("tt", "ss_col
 CMP = Run("cmp", "tt")
 HEADROOM = Run("headroom", "ss_cold")
 LEAK = Run("leak", "ff_hot")
+RUNS = [*TRIM.values(), *SUPPLY.values(), CMP, HEADROOM, LEAK]
 
 
 # ------------------------------------------------------------------------------
@@ -609,6 +610,9 @@ def trim_range_lines(figures, sampled):
 
 
 def main(argv):
+    if argv[1:] == ["--commands"]:
+        print("\n".join(run.command for run in RUNS))
+        return 0
     figures = Figures()
     try:
         terms, sampled = build_terms(figures)

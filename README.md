@@ -25,52 +25,63 @@ The analog blocks are xschem leaf schematics, and hand-written SPICE joins them.
 | Block | Source | Ports | Function |
 |---|---|---|---|
 | ts_bias | xschem/ts_bias.sch | vdd vss vbp | improved Wilson sub-threshold reference with res_high_po and start-up, 25 nA unit current |
-| ts_core | xschem/ts_core.sch | vdd vss vbp g1 n1 ptat | three stacked pairs and their PMOS feeds |
-| ts_dac | xschem/ts_dac.sch | vdd vss vbp trim[5:0] cal_en g1 n1 | binary-weighted PMOS current division, each branch steered to g1 or n1, and the half-LSB unit steered by cal_en |
+| ts_core | xschem/ts_core.sch | vdd vss vbp g1 n1 n2 ptat | three stacked pairs and their PMOS feeds |
+| ts_dac | xschem/ts_dac.sch | vdd vss vbp trim[5:0] cal_en g1 n1 | binary-weighted PMOS current division, each branch steered to g1 or n1, twelve units fixed to n1, and the half-LSB unit steered by cal_en |
 | ts_buf | xschem/ts_buf.sch | vdd vss vbp ptat out | PMOS-input five-transistor OTA in unity gain |
 | ts_cmp | xschem/ts_cmp.sch | vdd vss vbp cal_en out vref cmp | PMOS pair, common-source second stage, output inverter, off and cmp low while cal_en is low |
-| ts_sense | spice/ts_sense.spice | vdd vss vbp g1 n1 ptat | ts_bias and ts_core, the unit to be drawn |
+| ts_sense | spice/ts_sense.spice, layout/ts_sense.tcl | vdd vss vbp g1 n1 n2 ptat | ts_bias and ts_core, drawn and extracted |
+| ts_pockets | spice/ts_pockets.spice | vdd n1 n2 ptat | p-well to deep n-well junctions of the drawn core, outside the drawn cell |
 | ts_top | spice/ts_top.spice | vdd vss trim[5:0] cal_en out vref cmp | every analog block |
 | ts_cal | rtl/ts_cal.sv | clk rst_n start load trim_in[5:0] cmp trim[5:0] cal_en done | trim search, and restore of a stored code |
 
-ts_sense is the unit to be drawn. Because the A and B device of each pair sit in different wells, its layout must split each isolated p-well into two equal deep n-well pockets mirrored about A1 (ptat, n2, n1, A1, n1, n2, ptat), with every device halved between them, so that each pair shares a common centroid.
+ts_sense is drawn by one Magic script with the kit's device generators (`make layout` writes build/gds/ts_sense.gds). The core lies in one row mirrored about A1 (ptat, n2, n1, A1, n1, n2, ptat). Because the A and B device of each pair sit in different wells, each isolated p-well is split into two equal pockets, one a side, with every device halved between them, so that each pair shares a common centroid. The three p-wells of a side share one deep n-well, separated by n-well at vdd. The reference lies below the row, with its PMOS units interdigitated with the core feeds, M1 among the four M2 units, R1 as a res_high_po serpentine and both MIM capacitors over it. Every bench simulates the extracted ts_sense (capacitance only), and ts_pockets adds the pocket junctions that the extraction leaves out. n2 is a port only for them.
+
+![Layout of ts_sense](doc/ts_sense_layout.png)
 
 The reading is T = V(out)/(1.000 mV/K) − 273.15 °C. cmp is high when out is above vref. ts_cal resets to the design-centre code 40, searches in three clocks a bit behind a two-flop synchroniser, and loads trim_in[5:0] on load. The host must load its stored code after every power-up, because no search can run in the field without vref.
 
 ## 2 Results
 
-The figures below come from the schematic netlists, with junction areas and estimated wire loads, in one full sign-off run, `signoff run signoff/tsense.toml` (signoff 1.6c, 2026-12-25, verdict SIGNOFF OPEN). The calibrate bench trims the whole circuit with ts_cal co-simulated in Icarus at 35 °C and reads it at 0, 35 and 70 °C. Mismatch figures are the worst of the 30 fixed-seed samples at tt. A dash marks a figure that the run does not make at that corner.
+The figures below come from one full sign-off run, `signoff run signoff/tsense.toml` (signoff 1.6c, 2026-12-25, verdict SIGNOFF OPEN, 6 minutes on 8 cores). ts_sense is simulated from its extracted layout (capacitance only) with the pocket junctions of ts_pockets beside it, and ts_dac, ts_buf and ts_cmp from their schematics with junction areas and estimated wire loads, because they are not drawn. signoff reports every row that holds any schematic block as "on the schematic". The calibrate bench trims the whole circuit with ts_cal co-simulated in Icarus at 35 °C and reads it at 0, 35 and 70 °C. Mismatch figures are the worst of the 30 fixed-seed samples at tt. A dash marks a figure that the run does not make at that corner.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Error after calibration by ts_cal (°C) | ≤ 2.0 | 0.298 | 0.123 | 0.279 |
+| Error after calibration by ts_cal (°C) | ≤ 2.0 | 0.270 | 0.298 | 0.323 |
 | Search code error (LSB) | ≤ 1 | 0 | 0 | 0 |
-| Error after one-point trim (°C) | ≤ 2.0 | 0.299 | 0.131 | 0.282 |
-| Error after trim, 30 samples, code picked by the comparator (°C) | ≤ 3.0 (stretch 1.5) | 1.348 (sample 11) | – | – |
-| Error before trim at code 40 (°C) | printed | 0.299 | 0.131 | 0.282 |
-| Error before trim at code 40, worst of 30 samples (°C) | printed | 6.41 | – | – |
-| Best code at 35 °C | 1 to 62 | 40 | 40 | 40 |
-| Largest LSB among reachable codes (°C) | printed | 1.150 | 1.153 | 1.148 |
-| Supply shift over 1.6 to 2.0 V, largest of best code, code 0 and code 63 (°C) | ≤ 1.0 | 0.118 | 0.122 | 0.116 |
+| Error after one-point trim (°C) | ≤ 2.0 | 0.270 | 0.301 | 0.323 |
+| Error after trim, 30 samples, code picked by the comparator (°C) | ≤ 3.0 (stretch 1.5) | 1.227 (sample 7) | – | – |
+| Error before trim at code 40 (°C) | printed | 0.908 | 0.437 | 1.603 |
+| Error before trim at code 40, worst of 30 samples (°C) | printed | 6.21 | – | – |
+| Best code at 35 °C | 1 to 62 | 39 | 39 | 38 |
+| Best codes of 30 samples | printed | 29 to 45 | – | – |
+| LSB at the best code (°C) | printed | 0.600 | 0.600 | 0.593 |
+| Largest LSB among reachable codes (°C) | printed | 0.969 | 0.971 | 0.967 |
+| Supply shift over 1.6 to 2.0 V, largest of best code, code 0 and code 63 (°C) | ≤ 1.0 | 0.113 | 0.117 | 0.111 |
 | Supply current (µA) | ≤ 1.0 at tt | 0.323 | 0.269 | 0.442 |
-| Output settling after a 10 µs ramp (ms) | ≤ 2.0 | 0.089 | 0.119 | 0.063 |
-| Reference start-up after a 10 µs ramp (ms) | ≤ 1.0 | 0.077 | 0.107 | 0.049 |
+| Output settling after a 10 µs ramp (ms) | ≤ 2.0 | 0.100 | 0.136 | 0.071 |
+| Reference start-up after a 10 µs ramp (ms) | ≤ 1.0 | 0.090 | 0.126 | 0.059 |
 | Reference start-up after a 10 ms ramp (ms) | ≤ 1.0 | 0 | 0 | 0 |
-| Buffer phase margin, idle and searching, smaller (°) | ≥ 55 | 82.9 | 80.1 | 80.0 |
-| Core V(ptat)/T flatness, 0 and 70 °C against 35 °C (%) | ≤ 0.1 at tt | 0.046 | – | – |
+| Buffer phase margin, idle and searching, smaller (°) | ≥ 55 | 82.9 | 80.2 | 79.8 |
+| Core V(ptat)/T flatness, 0 and 70 °C against 35 °C (%) | ≤ 0.1 at tt | 0.041 | – | – |
 | Logic bench failures and unknown outputs after reset | 0 | 0 and 0 | – | – |
 
-The worst sample before trim and the largest LSB are read from the trim bench's printed figures in the same run; the others are the rows of its report. A start-up time of 0 means that the reference current tracks the slow ramp and is within 5 % of its working value when the ramp ends.
+The worst sample before trim, the spread of best codes and the LSB figures are read from the trim bench's printed figures in the same run; the others are the rows of its report. A start-up time of 0 means that the reference current tracks the slow ramp and is within 5 % of its working value when the ramp ends. The planted fault fault_startup_open (MK's drain cut in the schematic and the layout) failed bias_startup in the same run, as it must.
 
-The behavioural model, the place-and-route flow of ts_cal, the layout of ts_sense and the planted faults are not built yet. They stand in signoff/pending, with every figure not yet met.
+The drawn ts_sense alone is judged by `signoff run signoff/ts_sense.toml` (2026-12-25, SIGNOFF PASS): KLayout's and Magic's DRC are clean, LVS matches, the bounding box is 6,846 µm² against the 8,000 µm² budget, and the reference starts within 0.092, 0.130 and 0.060 ms of a 10 µs ramp at tt, ss_cold and ff_hot (0 ms after a 10 ms ramp) on the extracted cell. The planted fault fault_layout (half of B2 drawn in the n1 well) fails LVS there.
+
+The error budget (`make budget`, on the runs that `make budget-runs` makes) holds each of the specification's seven terms beside the simulation that checks it, and the crossed corners and a second mismatch seed are recorded in doc/design_notes.md. The behavioural model, the place-and-route flow of ts_cal, the power-up restore run and the remaining planted faults are not built yet. They stand in signoff/pending, with every figure not yet met.
 
 ## 3 Use
 
-The project needs these tools on the machine: `signoff` (the sign-off command, which judges the project and is not part of it), ngspice, xschem, Icarus Verilog, Yosys and Python 3 with pytest, with the SKY130 kit under PDK_ROOT (default /opt/pdk).
+The project needs these tools on the machine: `signoff` (the sign-off command, which judges the project and is not part of it), ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys and Python 3 with pytest, with the SKY130 kit under PDK_ROOT (default /opt/pdk).
 
 ```
-make         # netlists, logic benches, and the whole circuit calibrated at typical
-make test    # pytest, then signoff run on each configuration, then signoff/pending
+make              # netlists, layout, logic benches, and the whole circuit calibrated at typical
+make test         # pytest, then signoff run on each configuration, then signoff/pending
+make layout       # build/gds/ts_sense.gds, and the pocket areas that ts_pockets uses
+make budget-runs  # the runs that the error budget reads (about 15 minutes on two cores)
+make budget       # the error budget beside its simulations
+make crossings    # each block's shortest bench at the crossed corners, outside CI
 ```
 
 `make` prints the search results and the readings at 0, 35 and 70 °C. `make test` ends with signoff's verdict. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending. `.ci/run` installs what it uses and runs `make test`.
@@ -82,10 +93,11 @@ The table lists the folders.
 | Folder | Contents |
 |---|---|
 | xschem | leaf schematics, and the scripts that type out the DAC and buffer schematics |
-| spice | ts_sense and ts_top |
+| spice | ts_sense, ts_pockets and ts_top |
+| layout | the layout script of ts_sense |
 | rtl | ts_cal |
 | benches | ngspice decks, the calibrate command bench, Icarus benches of ts_cal |
-| tsense | measurement code that the benches' posts call |
+| tsense | measurement code that the benches' posts call, and the error budget |
 | signoff | sign-off configuration, the project's copy of the locked limits, the pending list |
 | tests | pytest tests and their cases |
-| doc | design review table and design notes |
+| doc | design review table, design notes, and the layout picture with its script |

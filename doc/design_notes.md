@@ -72,3 +72,74 @@ The iteration counts came from `rusage totiter` on a copy of the trim deck at tt
 |---|---|---|
 | With the kit's p-well to deep n-well diode subcircuit beside the core, the operating point was false (n1 at −26 mV, 1.3 µA in MA2) and the trim bench's operating point failed. | The subcircuit's diode has a series resistance of 0.9 nΩ·µm², so a pocket of 500 µm² puts about 6·10¹¹ S between the p-well and an inner node, and rounding in the solver leaves microamps of error at nodes that carry nanoamps. | The kit's own pw2dn model without the resistor (pw2dn_noresistor), loaded by the sign-off configuration, with its capacitance scaled by the combined models' corner factor. The core bench then gave 0.048 % flatness at tt (schematic, `signoff sim signoff/tsense.toml core --corner tt --schematic`). |
 | MA2 (nf = 5), MB2 (nf = 29) and MA3 (nf = 3) could not be halved between the two pockets of their wells (design review L1). | Odd finger counts. | Even counts of 4 µm fingers: MA1 10 with MB1 36, MA2 4 with MB2 24, MA3 2 with MB3 24. Pair 3 keeps its density ratio, pair 2 moves from 5.8 to 6.0 and MA1's wider gate lowers N1, so together with the DAC's new full scale the typical best code stays at 39, next to the ln-midpoint of the range (schematic, `signoff sim signoff/tsense.toml trim --corner tt --schematic --samples 0`). |
+| R1 drawn as a serpentine of 178 segments of 9.5 µm was extracted 1.6 % long (1709.9 µm against 1683 µm). | The bends of the snake add length. | Segments of 9.35 µm. |
+| A PMOS n-well of the reference failed nwell.7 (4.5 µm to deep n-well). | It sat beside the deep n-well of the core row, and joining it to the deep n-well's ring left the joining shape's own edges in the check. | The reference's PMOS and MK arrays sit lower in the cell (y = −11 µm). |
+| Via pads wider than their wires failed the metal1, metal3 and via2 enclosure rules. | Notches where a pad meets a narrower wire. | Metal3 stubs as wide as their pads, a 0.32 µm metal1 gate lead, and asymmetric metal2 pads under via2. |
+| Slivers at the PMOS gate bars in DRC. | The generator snaps a pfet's diffusion centre to the 5 nm grid (−0.18 rather than −0.1775 µm). | The layout script rounds the same way. |
+| A start-up fault that patched only the schematic no longer failed bias_startup. | Every bench now simulates ts_sense from its extracted layout. | The planted fault also drops MK's drain lead in the layout script, and its build is `make netlists layout`. With it the startup bench gave 3.01 ms after the 10 µs ramp and the whole 13 ms run after the 10 ms ramp at ss_cold, against 0.126 ms and 0 clean (extracted, `signoff sim signoff/tsense.toml startup --corner ss_cold` in a patched copy). |
+
+The drawn ts_sense passed KLayout's and Magic's DRC, LVS and extraction in `signoff run signoff/ts_sense.toml`, with a bounding box of 6,846 µm². Its pockets are 387.41 µm² (n1), 289.35 µm² (n2) and 219.91 µm² (ptat) a side, as `make layout` prints them.
+
+## 8 Error budget
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The eta-spread estimate (4.1 °C untrimmed) and the corner runs (0.84 to 1.22 °C untrimmed) differed by more than a factor of 2. | The kit's nfet_01v8 and pfet_01v8 corners vary vth0, poly and active CD and the junction and overlap capacitance only. Their oxide and mobility lines are commented out, and nfactor, voff and cit never vary, so the corners hold the slope factor fixed and the threshold shifts cancel within each pair. | The budget keeps a slope-factor spread from the kit's oxide corner (4.148 ± 0.152 nm applied to η − 1, 1.2 % of η) that the corner runs leave out, and sizes the trim range (−18.1 to +18.2 °C about code 39) against it plus the worst untrimmed mismatch sample. |
+| The leak bench read 0.020 °C at 70 °C and 0.012 °C at 35 °C. | ngspice's default gmin of 1 pS across each pocket diode passes about 2 pA that does not depend on temperature, as much as the diodes leak. | gmin = 1e-15 in the leak bench, which then reads 0.006 °C at 70 °C and 0.0001 °C at 35 °C. The other benches keep the default gmin, which adds about 0.01 °C to their readings. |
+| The device junctions could not be removed from a copy of the circuit. | BSIM4 computes junction currents at setup, so ngspice's alter of AD, AS, PD and PS does not change them. | The leak bench removes only the pocket diodes. The budget estimates the device junctions (0.05 °C at 70 °C) from the kit's junction parameters, and a scratch probe of the BSIM currents at ff_hot agreed within 1 %. |
+
+The smallest drain-source margin at ss, 1.6 V and 0 °C is 34.5 mV over 4 UT, at M4 of the reference, whose VDS is 129 mV. Every device listed is below its threshold there, and the model's vdsat (37 to 58 mV) is under 4 UT, so 4 UT is the stricter bound (`signoff sim signoff/tsense.toml headroom --corner ss_cold`, the same figures on the schematic and on the extracted ts_sense).
+
+## 9 Crossed corners and a second mismatch seed
+
+Each block's shortest bench was run once at the crossed corners of `benches/crossings.toml` by `make crossings`, on the extracted ts_sense and the other blocks' schematics, three runs at a time. All 36 runs ended and every row was met. sf and fs are run cold at 1.6 V, where every branch has its least headroom.
+
+The crossed corners are listed below.
+
+| Corner | Process | Supply (V) | Temperature (°C) | res and cap |
+|---|---|---|---|---|
+| ss_cold | ss | 1.6 | 0 | high |
+| ff_hot_low | ff | 1.6 | 70 | low |
+| ff_hot_rc_high | ff | 2.0 | 70 | high |
+| ss_cold_rc_low | ss | 1.6 | 0 | low |
+| sf_cold | sf | 1.6 | 0 | nominal |
+| fs_cold | fs | 1.6 | 0 | nominal |
+
+The trim and start-up benches gave these figures.
+
+| Corner | Best / searched code | Untrimmed (°C) | error_c (°C) | error_cmp_c (°C) | bias_ms, 10 µs / 10 ms | settle_ms | Reference (nA) |
+|---|---|---|---|---|---|---|---|
+| ss_cold | 39 / 40 | 0.437 | 0.301 | 0.437 | 0.126 / 0 | 0.136 | 21.1 |
+| ff_hot_low | 38 / 38 | 1.530 | 0.249 | 0.249 | 0.063 / 0 | 0.075 | 31.7 |
+| ff_hot_rc_high | 41 / 41 | 0.627 | 0.115 | 0.115 | 0.077 / 0 | 0.091 | 23.8 |
+| ss_cold_rc_low | 36 / 36 | 2.692 | 0.175 | 0.175 | 0.095 / 0 | 0.107 | 28.5 |
+| sf_cold | 39 / 39 | 0.518 | 0.219 | 0.219 | 0.114 / 0 | 0.124 | 23.3 |
+| fs_cold | 38 / 38 | 1.227 | 0.220 | 0.220 | 0.107 / 0 | 0.117 | 23.3 |
+
+The loop, core, comparator and DAC benches gave these figures. The comparator and DAC benches bias from a 25 nA bench source, so the passives corners do not reach them.
+
+| Corner | Phase margin idle / searching (°) | Core flatness (%) | Comparator offset (mV) / delay (µs) / tail (mV) | DAC LSB (nA) / DNL (LSB) |
+|---|---|---|---|---|
+| ss_cold | 82.9 / 80.2 | 0.042 | 0.045 / 59.5 / 253 | 0.645 / 0.033 |
+| ff_hot_low | 82.7 / 79.8 | 0.040 | −0.004 / 74.5 / 414 | 0.650 / 0.030 |
+| ff_hot_rc_high | 83.1 / 79.8 | 0.034 | −0.016 / 76.9 / 813 | 0.650 / 0.014 |
+| ss_cold_rc_low | 82.4 / 79.9 | 0.067 | as ss_cold | as ss_cold |
+| sf_cold | 82.8 / 80.1 | 0.048 | −0.011 / 60.7 / 227 | 0.645 / 0.036 |
+| fs_cold | 82.8 / 80.2 | 0.050 | 0.053 / 58.1 / 299 | 0.646 / 0.029 |
+
+The comparator's slowest decision (77 µs) fits the 100 µs clock, and its smallest tail headroom (227 mV at sf_cold) is over the 150 mV rule. An earlier pass of the same runs on the schematic of every block also met every row, with a core flatness of 0.096 % at ss_cold_rc_low.
+
+The mismatch rows were run once more with a second seed and 60 samples, on the schematic, beside the fixed-seed 30-sample run.
+
+| Figure | Seed 2, 60 samples | Fixed seed, 30 samples |
+|---|---|---|
+| Worst error_cmp_c (°C) | 2.011 (sample 20057) | 1.717 (sample 30) |
+| Samples over the stretch bound of 1.5 °C | 2 of 60 | 1 of 30 |
+| Worst error_c (°C) | 1.126 | 0.950 |
+| Best codes | 29 to 48, σ 3.69 | 32 to 48, σ 3.65 |
+| Comparator offset in the trim bench, σ (mV) | 0.55 | 0.59 |
+| Comparator offset in the cmp bench, σ (mV) | 0.459 | 0.417 |
+
+The commands were `signoff sim -j 3 signoff/tsense.toml trim --corner tt --schematic --samples 60 --seed 2`, the same without the last two options, and `signoff sim -j 3 signoff/tsense.toml cmp --corner tt --schematic` with and without `--samples 60 --seed 2`. The worst seed-2 sample has a comparator offset of +1.65 mV, so its search lands two codes above the best code.
+
+The comparator offset read in the whole circuit (σ 0.55 to 0.59 mV) is about 1.35 times the comparator bench's (0.42 to 0.46 mV) and over the 0.5 mV that the input pair is sized for. The cause was not found. The two benches draw their own samples, and the whole circuit adds the buffer's output and the reference's own spread to the comparator's bias. It sets the worst mismatch samples, and the stretch row stays missed.
