@@ -69,7 +69,7 @@ The worst sample before trim, the spread of best codes and the LSB figures are r
 
 The drawn ts_sense alone is judged by `signoff run signoff/ts_sense.toml` (2026-12-25, SIGNOFF PASS): KLayout's and Magic's DRC are clean, LVS matches, the bounding box is 6,846 µm² against the 8,000 µm² budget, and the reference starts within 0.092, 0.130 and 0.060 ms of a 10 µs ramp at tt, ss_cold and ff_hot (0 ms after a 10 ms ramp) on the extracted cell. The planted fault fault_layout (half of B2 drawn in the n1 well) fails LVS there.
 
-The error budget (`make budget`, on the runs that `make budget-runs` makes) holds each of the specification's seven terms beside the simulation that checks it, and the crossed corners and a second mismatch seed are recorded in doc/design_notes.md. The behavioural model, the place-and-route flow of ts_cal, the power-up restore run and the remaining planted faults are not built yet. They stand in signoff/pending, with every figure not yet met.
+The error budget (`make budget`, on the runs that `make budget-runs` makes with the extracted ts_sense) holds each of the specification's seven terms beside the simulation that checks it. Its corner column adds up to 1.10 °C against 2.0 °C, and its mismatch row to 2.40 °C against 3.0 °C, where those runs gave 0.323 °C and 1.227 °C. The crossed corners and a second mismatch seed are recorded in doc/design_notes.md. The behavioural model, the place-and-route flow of ts_cal, the power-up restore run and the remaining planted faults are not built yet. They stand in signoff/pending, with every figure not yet met.
 
 ## 3 Use
 
@@ -79,7 +79,7 @@ The project needs these tools on the machine: `signoff` (the sign-off command, w
 make              # netlists, layout, logic benches, and the whole circuit calibrated at typical
 make test         # pytest, then signoff run on each configuration, then signoff/pending
 make layout       # build/gds/ts_sense.gds, and the pocket areas that ts_pockets uses
-make budget-runs  # the runs that the error budget reads (about 15 minutes on two cores)
+make budget-runs  # the runs that the error budget reads (about 22 minutes on two cores)
 make budget       # the error budget beside its simulations
 make crossings    # each block's shortest bench at the crossed corners, outside CI
 ```
