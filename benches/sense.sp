@@ -13,11 +13,12 @@ vdd   vdd   0 dc {vdd} pwl(0 0 {ramp} {vdd})
 xdut     vdd 0 vbp g1 n1 n2 ptat  ts_sense
 xpockets vdd n1 n2 ptat           ts_pockets
 
-* DAC: head copies, splitter gates lumped, its current into g1 and n1
+* DAC: head copies, the 63.5 steered and 12 fixed splitter units lumped,
+* and its current into g1 and n1
 xhead0  head  vbp vdd  vdd sky130_fd_pr__pfet_01v8 W=2   L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xhead1  head  vbp vdd  vdd sky130_fd_pr__pfet_01v8 W=2   L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsplit  0     vbp head vdd sky130_fd_pr__pfet_01v8 W=254 L=4 ad=73.7 as=73.7 pd=254 ps=254
-xhalf   0     vbp head vdd sky130_fd_pr__pfet_01v8 W=48  L=4 ad=13.9 as=13.9 pd=48 ps=48
+xdump   0     vbp head vdd sky130_fd_pr__pfet_01v8 W=48  L=4 ad=13.9 as=13.9 pd=48 ps=48
 xdacg1  g1    vbp vdd  vdd sky130_fd_pr__pfet_01v8 W=2   L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdacn1  n1    vbp vdd  vdd sky130_fd_pr__pfet_01v8 W=2   L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
