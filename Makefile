@@ -64,7 +64,7 @@ budget:
 
 # the runs that the budget reads, two at a time
 budget-runs: netlists layout
-	$(PYTHON) -m tsense.budget --commands | xargs -P 2 -I COMMAND sh -c 'COMMAND >/dev/null 2>&1 || echo "failed: COMMAND"'
+	$(PYTHON) -m tsense.budget --commands | xargs -P 2 -I COMMAND sh -c 'COMMAND >/dev/null 2>&1 || { echo "failed: COMMAND"; exit 1; }'
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -9,13 +9,13 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from .measure import CODES, KELVIN, SLOPE_V_PER_K, TYPICAL_REFERENCE_A
+
 # ------------------------------------------------------------------------------
 # Sensor and physics
 # ------------------------------------------------------------------------------
 
-SLOPE_V_PER_K = 1.000e-3
-KELVIN = 273.15
-T0_K = 308.15
+T0_K = KELVIN + 35.0
 READ_TEMPS_C = (0.0, 70.0)
 BOLTZMANN_V_PER_K = 8.617333e-5
 CORNER_LIMIT_C = 2.0
@@ -27,7 +27,7 @@ DISAGREE_FACTOR = 2.0
 # Inputs, typed once
 # ------------------------------------------------------------------------------
 
-UNIT_A = 25e-9
+UNIT_A = TYPICAL_REFERENCE_A
 DESIGN_CODE = 39
 DAC_STEERED_UNITS = 63.5
 DAC_FIXED_UNITS = 12
@@ -176,7 +176,7 @@ def reading_step_c(code_low, code_high, eta, temp_k=T0_K):
 
 def lsb_c(code, eta):
     """Mean step on either side of a code, as the trim bench takes it."""
-    low, high = max(code - 1, 0), min(code + 1, 63)
+    low, high = max(code - 1, 0), min(code + 1, CODES - 1)
     return reading_step_c(low, high, eta) / (high - low)
 
 
