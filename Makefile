@@ -11,7 +11,7 @@ LEAVES   := ts_bias ts_core ts_dac ts_buf ts_cmp
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists logic typical pytest signoff test crossings clean layout budget budget-runs
+.PHONY: all netlists logic typical pytest signoff test crossings clean layout budget budget-runs model model-mismatch model-linearity flow
 
 all: netlists logic typical
 
@@ -33,6 +33,49 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 
 logic:
 	bash benches/logic/run.sh
+
+# ts_cal through the stock OpenROAD flow, into build/flow
+flow:
+	sh flow/run.sh
+
+# ------------------------------------------------------------------------------
+# Behavioural model of the core and trim DAC
+# ------------------------------------------------------------------------------
+
+MODEL_OSDI   := $(BUILD)/model/ts_sense_model.osdi
+MODEL_FIT     = $(BUILD)/model/$(1)/spec/model/$(1)/model_fit.json
+MODEL_SAMPLES = 1000
+MODEL_SEED    = 1
+
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): model/ts_sense_model.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@ >$(BUILD)/model/openvaf.log 2>&1 || { cat $(BUILD)/model/openvaf.log; exit 1; }
+
+# The model bench at each corner named, two at a time, for its fit
+MODEL_RUN = echo $(1) | tr ' ' '\n' | xargs -P 2 -I CORNER sh -c \
+	'signoff sim -j 1 signoff/tsense.toml model --corner CORNER --out $(BUILD)/model/CORNER >$(BUILD)/model/CORNER.log 2>&1 \
+	|| { echo "model bench failed at CORNER, see $(BUILD)/model/CORNER.log"; exit 1; }'
+
+# Outside CI. 1,000 fixed-seed samples at typical, trimmed at 35 C through
+# each sample's comparator offset, whose sigma comes from the cmp bench's
+# 30-sample run. Results, failures too, in build/model/mismatch.txt.
+model-mismatch: netlists layout model
+	$(call MODEL_RUN,tt)
+	signoff sim -j 2 signoff/tsense.toml cmp --corner tt --samples 30 --out $(BUILD)/model/cmp_samples >$(BUILD)/model/cmp_samples.log 2>&1 \
+		|| { tail -5 $(BUILD)/model/cmp_samples.log; exit 1; }
+	$(PYTHON) -m tsense.model_sweeps mismatch --fit $(call MODEL_FIT,tt) --cmp-runs $(BUILD)/model/cmp_samples \
+		--samples $(MODEL_SAMPLES) --seed $(MODEL_SEED) --osdi $(CURDIR)/$(MODEL_OSDI) --work $(BUILD)/model/mismatch \
+		--out $(BUILD)/model/mismatch.txt
+
+# Outside CI. Every code at 0, 35 and 70 C at each corner, on that corner's
+# fit. Results, failures too, in build/model/linearity.txt.
+model-linearity: netlists layout model
+	$(call MODEL_RUN,tt ss_cold ff_hot)
+	$(PYTHON) -m tsense.model_sweeps linearity --fit tt=$(call MODEL_FIT,tt) --fit ss_cold=$(call MODEL_FIT,ss_cold) \
+		--fit ff_hot=$(call MODEL_FIT,ff_hot) --osdi $(CURDIR)/$(MODEL_OSDI) --work $(BUILD)/model/linearity \
+		--out $(BUILD)/model/linearity.txt
 
 # ------------------------------------------------------------------------------
 # Whole circuit at typical
@@ -73,7 +116,7 @@ budget-runs: netlists layout
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists logic layout
+signoff: netlists logic layout model
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo; echo "signoff/pending:"; sed 's/^/  /' signoff/pending; exit $$status
 
