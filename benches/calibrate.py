@@ -3,44 +3,24 @@
 # ==============================================================================
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from tsense import measure  # noqa: E402
+from tsense import cosim, measure  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = cosim.ROOT
 READ_TEMPS_C = [0.0, 35.0, 70.0]
 TARGET_CODES = [8, 56]
 CLOCK_S = 100e-6
 SEARCH_S = 2.4e-3
 FIRST_START_S = 0.2e-3
 
-
-# ------------------------------------------------------------------------------
-# ngspice
-# ------------------------------------------------------------------------------
-
-def run(folder, name, body):
-    """Run one deck on the sign-off header and cells; returns the log text."""
-    deck = folder / f"{name}.sp"
-    deck.write_text(
-        f"* calibrate {name}\n"
-        f".include {os.environ['SIGNOFF_HEADER']}\n"
-        f".include {os.environ['SIGNOFF_NETLIST']}\n"
-        f".include {ROOT}/spice/ts_top.spice\n"
-        f"{body}\n.end\n")
-    log = folder / f"{name}.log"
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    failed = [line for line in text.splitlines() if line.lower().startswith(("error", "fatal")) or "aborted" in line.lower()
-              or "timestep too small" in line.lower()]
-    if done.returncode or failed:
-        raise RuntimeError(f"ngspice failed on {deck}: exit {done.returncode}; {failed[:2]}")
-    return text
+# rst_n low from time zero gives ts_cal no reset edge in the co-simulation,
+# so it is held over the first rising clock edge at 50 us. It is released
+# 20 us after a falling edge, as the flow's constraints assume.
+RESET_RELEASE_S = 120e-6
 
 
 # ------------------------------------------------------------------------------
@@ -70,7 +50,7 @@ wrdata sweep.txt v(out)
 
 
 def sweep(folder):
-    run(folder, "sweep", SWEEP)
+    cosim.run(folder, "calibrate", "sweep", SWEEP)
     table = measure.read_table(folder / "sweep.txt", ["temp-sweep", "v(out)"], len(READ_TEMPS_C) * measure.CODES)
     if [round(temp, 6) for temp in table["temp-sweep"][:len(READ_TEMPS_C)]] != READ_TEMPS_C:
         raise ValueError(f"temperatures {table['temp-sweep'][:3]}, expected {READ_TEMPS_C}")
@@ -104,7 +84,7 @@ vdd    vdd      0 {{vdd}}
 vdig   vdig     0 {{vdd}}
 vclk   clk_src  0 pulse(0 {vdd} 50u 1u 1u 49u {CLOCK_S:.6g})
 rclk   clk_src  clk     1k
-vrst   rst_src  0 pwl(0 0 20u 0 21u {vdd})
+vrst   rst_src  0 pwl(0 0 {RESET_RELEASE_S:.6g} 0 {RESET_RELEASE_S + 1e-6:.6g} {vdd})
 rrst   rst_src  rst_n   1k
 vstart st_src   0 pwl({' '.join(start_points)})
 rstart st_src   start   1k
@@ -119,28 +99,7 @@ vsref  vref_src 0 pwl({' '.join(vref_points)})
 rref   vref_src vref    10k
 cload  out      0 1p
 
-* ts_cal in Icarus
-aadc [clk rst_n start load tin5 tin4 tin3 tin2 tin1 tin0 cmp]
-+    [clk_d rst_d start_d load_d tin5_d tin4_d tin3_d tin2_d tin1_d tin0_d cmp_d] to_logic
-acal [clk_d rst_d start_d load_d tin5_d tin4_d tin3_d tin2_d tin1_d tin0_d cmp_d]
-+    [t5_d t4_d t3_d t2_d t1_d t0_d en_d done_d] ts_cal_logic
-adac [t5_d t4_d t3_d t2_d t1_d t0_d en_d done_d]
-+    [t5_a t4_a t3_a t2_a t1_a t0_a en_a done] to_analog
-.model to_logic     adc_bridge (in_low={0.3 * vdd:.4g} in_high={0.7 * vdd:.4g} rise_delay=1n fall_delay=1n)
-.model ts_cal_logic d_cosim    (simulation="ivlng" sim_args=["ts_cal.vvp"])
-.model to_analog    dac_bridge (out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=1n t_fall=1n)
-
-* the logic's output buffers
-xbuf5  t5_a 0 0 vdig vdig trim5  sky130_fd_sc_hd__buf_2
-xbuf4  t4_a 0 0 vdig vdig trim4  sky130_fd_sc_hd__buf_2
-xbuf3  t3_a 0 0 vdig vdig trim3  sky130_fd_sc_hd__buf_2
-xbuf2  t2_a 0 0 vdig vdig trim2  sky130_fd_sc_hd__buf_2
-xbuf1  t1_a 0 0 vdig vdig trim1  sky130_fd_sc_hd__buf_2
-xbuf0  t0_a 0 0 vdig vdig trim0  sky130_fd_sc_hd__buf_2
-xbufen en_a 0 0 vdig vdig cal_en sky130_fd_sc_hd__buf_2
-
-xdut vdd 0 trim5 trim4 trim3 trim2 trim1 trim0 cal_en out vref cmp ts_top
-
+{cosim.logic(vdd)}
 .control
 set num_threads=1
 save v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(done)
@@ -153,32 +112,19 @@ let code = (v(trim5) gt half)*32 + (v(trim4) gt half)*16 + (v(trim3) gt half)*8 
 
 
 def searches(folder, vdd, vrefs):
-    """Codes that ts_cal ends on; a search whose done never rose fails."""
-    done = subprocess.run(["iverilog", "-g2012", "-o", str(folder / "ts_cal.vvp"), str(ROOT / "rtl/ts_cal.sv")],
-                          capture_output=True, text=True)
-    if done.returncode:
-        raise RuntimeError(f"iverilog failed: {done.stderr.strip()[:300]}")
-    text = run(folder, "search", search_deck(vdd, vrefs))
-    found = measured(text)
-    codes = []
+    """Codes that trim holds at the end of each search, and whether done
+    fell at its start and rose by its end."""
+    cosim.compile_logic(folder)
+    text = cosim.run(folder, "calibrate", "search", search_deck(vdd, vrefs))
+    found = cosim.measured(text)
+    codes, finished = [], []
     for index in range(1, len(vrefs) + 1):
-        if found[f"busy{index}"] > vdd / 2 or found[f"done{index}"] < vdd / 2:
-            raise RuntimeError(f"search {index} (vref {vrefs[index - 1]:.5f} V): done never rose after its start")
+        names = [f"code{index}", f"done{index}", f"busy{index}"]
+        if any(name not in found for name in names):
+            raise RuntimeError(f"search {index}: ngspice printed no {', '.join(names)}")
         codes.append(round(found[f"code{index}"]))
-    return codes
-
-
-def measured(text):
-    """The 'name = value' lines of ngspice's meas, as {name: value}."""
-    found = {}
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) >= 3 and words[1] == "=":
-            try:
-                found[words[0].lower()] = float(words[2])
-            except ValueError:
-                continue
-    return found
+        finished.append(found[f"busy{index}"] < vdd / 2 and found[f"done{index}"] > vdd / 2)
+    return codes, finished
 
 
 # ------------------------------------------------------------------------------
@@ -194,12 +140,17 @@ def main():
     vrefs = [measure.VREF_35C] + [at_35[code] for code in TARGET_CODES]
     best = [measure.best_code(at_35, vref) for vref in vrefs]
 
-    codes = searches(folder, vdd, vrefs)
+    # A search whose done never rose counts as a whole code range off, so
+    # that cal_search fails on the figure rather than on a stopped bench
+    codes, finished = searches(folder, vdd, vrefs)
+    code_errors = [abs(found - code) if done else measure.CODES
+                   for code, found, done in zip(best, codes, finished)]
     trimmed = codes[0]
     errors = [measure.reading_c(out) - temp for temp, out in zip(READ_TEMPS_C, outs[trimmed])]
 
-    lines = [f"{'vref (mV)':>10} {'best':>5} {'found':>6}"]
-    lines += [f"{vref * 1e3:10.3f} {code:5d} {found:6d}" for vref, code, found in zip(vrefs, best, codes)]
+    lines = [f"{'vref (mV)':>10} {'best':>5} {'found':>6} {'done':>5}"]
+    lines += [f"{vref * 1e3:10.3f} {code:5d} {found:6d} {'yes' if done else 'never':>5}"
+              for vref, code, found, done in zip(vrefs, best, codes, finished)]
     lines += ["", f"{'temp (C)':>10} {'out (mV)':>9} {'reading (C)':>12} {'error (C)':>10}"]
     lines += [f"{temp:10.1f} {out * 1e3:9.3f} {measure.reading_c(out):12.3f} {error:10.3f}"
               for temp, out, error in zip(READ_TEMPS_C, outs[trimmed], errors)]
@@ -208,7 +159,8 @@ def main():
     for index, (code, found) in enumerate(zip(best, codes), 1):
         print(f"best_code{index} = {code}")
         print(f"found_code{index} = {found}")
-    print(f"code_error_lsb = {max(abs(found - code) for code, found in zip(best, codes))}")
+    print(f"unfinished = {finished.count(False)}")
+    print(f"code_error_lsb = {max(code_errors)}")
     print(f"error_c = {abs(max(errors, key=abs)):.6g}")
 
 

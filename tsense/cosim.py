@@ -1,0 +1,87 @@
+# ==============================================================================
+# cosim.py  -  whole-circuit decks with ts_cal in Icarus
+# ==============================================================================
+
+import os
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+# ------------------------------------------------------------------------------
+# ngspice on the sign-off header
+# ------------------------------------------------------------------------------
+
+def run(folder, bench, name, body):
+    """Run one deck on the sign-off header and cells; returns the log text."""
+    deck = folder / f"{name}.sp"
+    deck.write_text(
+        f"* {bench} {name}\n"
+        f".include {os.environ['SIGNOFF_HEADER']}\n"
+        f".include {os.environ['SIGNOFF_NETLIST']}\n"
+        f".include {ROOT}/spice/ts_top.spice\n"
+        f"{body}\n.end\n")
+    log = folder / f"{name}.log"
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    failed = [line for line in text.splitlines() if line.lower().startswith(("error", "fatal")) or "aborted" in line.lower()
+              or "timestep too small" in line.lower()]
+    if done.returncode or failed:
+        raise RuntimeError(f"ngspice failed on {deck}: exit {done.returncode}; {failed[:2]}")
+    return text
+
+
+def measured(text):
+    """The 'name = value' lines of ngspice's meas, as {name: value}."""
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 3 and words[1] == "=":
+            try:
+                found[words[0].lower()] = float(words[2])
+            except ValueError:
+                continue
+    return found
+
+
+# ------------------------------------------------------------------------------
+# ts_cal
+# ------------------------------------------------------------------------------
+
+def compile_logic(folder):
+    """ts_cal.vvp in folder, from rtl/ts_cal.sv, for d_cosim."""
+    done = subprocess.run(["iverilog", "-g2012", "-o", str(folder / "ts_cal.vvp"), str(ROOT / "rtl/ts_cal.sv")],
+                          capture_output=True, text=True)
+    if done.returncode:
+        raise RuntimeError(f"iverilog failed: {done.stderr.strip()[:300]}")
+
+
+def logic(vdd):
+    """ts_cal between the host nets (clk rst_n start load tin5..tin0) and
+    ts_top, with the kit's buf_2 on every output that reaches ts_top. The
+    buffers run from vdig, and ts_top's out, vref and cmp keep their names."""
+    return f"""
+* ts_cal in Icarus
+aadc [clk rst_n start load tin5 tin4 tin3 tin2 tin1 tin0 cmp]
++    [clk_d rst_d start_d load_d tin5_d tin4_d tin3_d tin2_d tin1_d tin0_d cmp_d] to_logic
+acal [clk_d rst_d start_d load_d tin5_d tin4_d tin3_d tin2_d tin1_d tin0_d cmp_d]
++    [t5_d t4_d t3_d t2_d t1_d t0_d en_d done_d] ts_cal_logic
+adac [t5_d t4_d t3_d t2_d t1_d t0_d en_d done_d]
++    [t5_a t4_a t3_a t2_a t1_a t0_a en_a done] to_analog
+.model to_logic     adc_bridge (in_low={0.3 * vdd:.4g} in_high={0.7 * vdd:.4g} rise_delay=1n fall_delay=1n)
+.model ts_cal_logic d_cosim    (simulation="ivlng" sim_args=["ts_cal.vvp"])
+.model to_analog    dac_bridge (out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=1n t_fall=1n)
+
+* the logic's output buffers
+xbuf5  t5_a 0 0 vdig vdig trim5  sky130_fd_sc_hd__buf_2
+xbuf4  t4_a 0 0 vdig vdig trim4  sky130_fd_sc_hd__buf_2
+xbuf3  t3_a 0 0 vdig vdig trim3  sky130_fd_sc_hd__buf_2
+xbuf2  t2_a 0 0 vdig vdig trim2  sky130_fd_sc_hd__buf_2
+xbuf1  t1_a 0 0 vdig vdig trim1  sky130_fd_sc_hd__buf_2
+xbuf0  t0_a 0 0 vdig vdig trim0  sky130_fd_sc_hd__buf_2
+xbufen en_a 0 0 vdig vdig cal_en sky130_fd_sc_hd__buf_2
+
+xdut vdd 0 trim5 trim4 trim3 trim2 trim1 trim0 cal_en out vref cmp ts_top
+"""
