@@ -11,7 +11,7 @@ LEAVES   := ts_bias ts_core ts_dac ts_buf ts_cmp
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists logic typical pytest signoff test crossings clean layout budget budget-runs model model-mismatch model-linearity flow
+.PHONY: all netlists logic typical pytest signoff test crossings clean layout budget budget-runs model model-mismatch model-linearity flow plots
 
 all: netlists logic typical
 
@@ -108,6 +108,13 @@ budget:
 # the runs that the budget reads, two at a time
 budget-runs: netlists layout
 	$(PYTHON) -m tsense.budget --commands | xargs -P 2 -I COMMAND sh -c 'COMMAND >/dev/null 2>&1 || { echo "failed: COMMAND"; exit 1; }'
+
+# ------------------------------------------------------------------------------
+# Datasheet plots, from the last sign-off run and model mismatch sweep
+# ------------------------------------------------------------------------------
+
+plots:
+	$(PYTHON) doc/plot_datasheet.py
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

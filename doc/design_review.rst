@@ -42,7 +42,9 @@ unless stated otherwise.
      - Three clocks per bit, 19 clocks a search, and a calibrate transient
        long enough for it.
      - Icarus bench ``benches/logic/ts_cal_tb.sv`` (comparator model one clock
-       late, all 64 targets), and ``calibrate`` at every corner.
+       late, all 64 targets), ``calibrate`` at every corner, and the planted
+       fault ``fault_logic`` (synchroniser on the rising edge), which the
+       logic bench must fail.
    * - R3
      - A search that keeps the last code below vref truncates by up to one
        LSB, about 1.4 °C at the top codes.
@@ -65,15 +67,17 @@ unless stated otherwise.
      - trim reset to a fixed code with no way to restore a stored one.
      - high
      - ts_cal has load and trim_in[5:0].
-     - Icarus reset test ``benches/logic/ts_cal_reset_tb.sv``. The
-       whole-circuit run with a ramp followed by a load is not built yet.
+     - Icarus reset test ``benches/logic/ts_cal_reset_tb.sv``, and
+       ``restore``, the whole-circuit run with a 10 µs ramp followed by loads
+       of codes 8 and 56 through ts_cal, at every corner.
    * - R6
      - A calibrate bench that starts at its own answer passes a search that
        never ran.
      - medium
      - Searches also at the outputs of codes 8 and 56, the worst code error
        is taken, and a search whose done never rises fails the run.
-     - ``calibrate``. The planted stuck-start fault is not built yet.
+     - ``calibrate``, and the planted fault ``fault_start_tied_low`` (start
+       decoded on the wrong level), which must fail cal_search.
    * - R7
      - The comparator's load adds through gm_n/gm_p to the pair's offset, so
        the worst of 30 samples lies over 3.0 °C.
@@ -98,7 +102,8 @@ unless stated otherwise.
      - The drain factor of A1 moves with the code by up to 0.46 mV.
      - low
      - The model carries the drain factor of A1.
-     - The model bench at codes 0, 40 and 63, not built yet.
+     - ``model`` at tt: the project row ``model_codes`` holds the model
+       within 0.3 °C of the transistors at codes 0, 40 and 63.
    * - R11
      - The plan assumed sub-threshold mismatch terms that the combined models
        do not draw.
@@ -145,14 +150,17 @@ unless stated otherwise.
      - high
      - Both sides are compared at out, with the buffer as transistors or its
        gain and offset carried from a block simulation.
-     - The model bench, not built yet and listed as pending.
+     - ``model`` at tt (row ``model_agreement``). The model drives the
+       transistor-level ts_buf, so both readings are taken at out.
    * - L3
      - The drain factor of A1 entered the model with the wrong sign.
      - medium
      - The model uses ln(1/d), with d solved from its own V(n1), fitted at
        the design-centre code and checked at codes 0 and 63.
-     - The model bench at codes 0, 40 and 63, not built yet and listed as
-       pending.
+     - ``model`` at tt (row ``model_codes``, codes 0, 40 and 63), and the
+       planted fault ``fault_model_circuit`` (bit 4 of the DAC one unit
+       short), which a fit at code 40 cannot absorb and which must fail
+       ``model_codes``.
    * - L4
      - No netlist held the p-well to deep n-well junctions, so the leakage
        term of the budget could not be checked.
@@ -166,4 +174,6 @@ unless stated otherwise.
      - low
      - The restore run loads codes 8 and 56 and judges out against each
        code's operating point, with a planted fault that ties load low.
-     - The restore run, not built yet and listed as pending.
+     - ``restore`` at every corner (rows ``restore`` and ``restore_code``),
+       and the planted fault ``fault_load_tied_low`` (load taken only after a
+       finished search), which must fail ``restore``.

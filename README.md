@@ -42,7 +42,7 @@ The reading is T = V(out)/(1.000 mV/K) − 273.15 °C. cmp is high when out is a
 
 ## 2 Results
 
-The figures below come from one full sign-off run, `signoff run signoff/tsense.toml` (signoff 1.6c, 2026-12-25, verdict SIGNOFF OPEN, 6 minutes on 8 cores). ts_sense is simulated from its extracted layout (capacitance only) with the pocket junctions of ts_pockets beside it, and ts_dac, ts_buf and ts_cmp from their schematics with junction areas and estimated wire loads, because they are not drawn. signoff reports every row that holds any schematic block as "on the schematic". The calibrate bench trims the whole circuit with ts_cal co-simulated in Icarus at 35 °C and reads it at 0, 35 and 70 °C. Mismatch figures are the worst of the 30 fixed-seed samples at tt. A dash marks a figure that the run does not make at that corner.
+The figures below come from one full sign-off run, `make signoff` (signoff 1.6c, 2026-12-25, SIGNOFF PASS on both configurations, 10 minutes on 8 cores). ts_sense is simulated from its extracted layout (capacitance only) with the pocket junctions of ts_pockets beside it, and ts_dac, ts_buf and ts_cmp from their schematics with junction areas and estimated wire loads, because they are not drawn. signoff reports every row that holds any schematic block as "on the schematic". The calibrate bench trims the whole circuit with ts_cal co-simulated in Icarus at 35 °C and reads it at 0, 35 and 70 °C. Mismatch figures are the worst of the 30 fixed-seed samples at tt. A dash marks a figure that the run does not make at that corner. doc/datasheet.md gives the full results, the model's long sweeps and the plots.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -51,29 +51,29 @@ The figures below come from one full sign-off run, `signoff run signoff/tsense.t
 | Error after one-point trim (°C) | ≤ 2.0 | 0.270 | 0.301 | 0.323 |
 | Error after trim, 30 samples, code picked by the comparator (°C) | ≤ 3.0 (stretch 1.5) | 1.227 (sample 7) | – | – |
 | Error before trim at code 40 (°C) | printed | 0.908 | 0.437 | 1.603 |
-| Error before trim at code 40, worst of 30 samples (°C) | printed | 6.21 | – | – |
 | Best code at 35 °C | 1 to 62 | 39 | 39 | 38 |
-| Best codes of 30 samples | printed | 29 to 45 | – | – |
 | LSB at the best code (°C) | printed | 0.600 | 0.600 | 0.593 |
-| Largest LSB among reachable codes (°C) | printed | 0.969 | 0.971 | 0.967 |
-| Supply shift over 1.6 to 2.0 V, largest of best code, code 0 and code 63 (°C) | ≤ 1.0 | 0.113 | 0.117 | 0.111 |
+| Supply shift over 1.6 to 2.0 V (°C) | ≤ 1.0 | 0.113 | 0.117 | 0.111 |
 | Supply current (µA) | ≤ 1.0 at tt | 0.323 | 0.269 | 0.442 |
 | Output settling after a 10 µs ramp (ms) | ≤ 2.0 | 0.100 | 0.136 | 0.071 |
 | Reference start-up after a 10 µs ramp (ms) | ≤ 1.0 | 0.090 | 0.126 | 0.059 |
-| Reference start-up after a 10 ms ramp (ms) | ≤ 1.0 | 0 | 0 | 0 |
-| Buffer phase margin, idle and searching, smaller (°) | ≥ 55 | 82.9 | 80.2 | 79.8 |
-| Core V(ptat)/T flatness, 0 and 70 °C against 35 °C (%) | ≤ 0.1 at tt | 0.041 | – | – |
+| Buffer phase margin (°) | ≥ 55 | 82.9 | 80.2 | 79.8 |
+| Core V(ptat)/T flatness (%) | ≤ 0.1 at tt | 0.041 | – | – |
+| Model against transistors at the best code (°C) | ≤ 0.3 at tt | 0.010 | – | – |
+| Model against transistors at codes 0, 40 and 63 (°C) | ≤ 0.3 at tt | 0.054 | – | – |
+| Restored output after a 10 µs ramp, codes 8 and 56 (°C) | ≤ 1.0 | 0.003 | 0.004 | 0.004 |
 | Logic bench failures and unknown outputs after reset | 0 | 0 and 0 | – | – |
+| ts_cal routed: violations, setup and hold slack (ns) | 0, ≥ 0, ≥ 0 | 0, 998.541, 0.124 | – | – |
 
-The worst sample before trim, the spread of best codes and the LSB figures are read from the trim bench's printed figures in the same run; the others are the rows of its report. A start-up time of 0 means that the reference current tracks the slow ramp and is within 5 % of its working value when the ramp ends. The planted fault fault_startup_open (MK's drain cut in the schematic and the layout) failed bias_startup in the same run, as it must.
+The model rows compare the Verilog-A model of the core and DAC, driving the transistor-level ts_buf, with the whole circuit on transistors at out. The ts_cal row is the stock OpenROAD flow on sky130hd, timed at its slow and fast Liberty with a 5 % derate, worst of both. Every planted fault (fault_startup_open, fault_model_circuit, fault_logic, fault_start_tied_low and fault_load_tied_low in signoff/tsense.toml, fault_layout in signoff/ts_sense.toml) was caught in the same run.
 
-The drawn ts_sense alone is judged by `signoff run signoff/ts_sense.toml` (2026-12-25, SIGNOFF PASS): KLayout's and Magic's DRC are clean, LVS matches, the bounding box is 6,846 µm² against the 8,000 µm² budget, and the reference starts within 0.092, 0.130 and 0.060 ms of a 10 µs ramp at tt, ss_cold and ff_hot (0 ms after a 10 ms ramp) on the extracted cell. The planted fault fault_layout (half of B2 drawn in the n1 well) fails LVS there.
+The drawn ts_sense alone is judged by `signoff run signoff/ts_sense.toml` (same run, SIGNOFF PASS): KLayout's and Magic's DRC are clean, LVS matches, the bounding box is 6,846 µm² against the 8,000 µm² budget, and the reference starts within 0.092, 0.130 and 0.060 ms of a 10 µs ramp at tt, ss_cold and ff_hot on the extracted cell.
 
-The error budget (`make budget`, on the runs that `make budget-runs` makes with the extracted ts_sense) holds each of the specification's seven terms beside the simulation that checks it. Its corner column adds up to 1.10 °C against 2.0 °C, and its mismatch row to 2.40 °C against 3.0 °C, where those runs gave 0.323 °C and 1.227 °C. The crossed corners and a second mismatch seed are recorded in doc/design_notes.md. The behavioural model, the place-and-route flow of ts_cal, the power-up restore run and the remaining planted faults are not built yet. They stand in signoff/pending, with every figure not yet met.
+The error budget (`make budget`, on the runs that `make budget-runs` makes with the extracted ts_sense) holds each of the specification's seven terms beside the simulation that checks it. Its corner column adds up to 1.10 °C against 2.0 °C, and its mismatch row to 2.40 °C against 3.0 °C. The crossed corners and a second mismatch seed are recorded in doc/design_notes.md.
 
 ## 3 Use
 
-The project needs these tools on the machine: `signoff` (the sign-off command, which judges the project and is not part of it), ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys and Python 3 with pytest, with the SKY130 kit under PDK_ROOT (default /opt/pdk).
+The project needs these tools on the machine: `signoff` (the sign-off command, which judges the project and is not part of it), ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenVAF, OpenROAD with its flow scripts under FLOW_HOME (default /opt/orfs/flow) and Python 3 with pytest, with the SKY130 kit under PDK_ROOT (default /opt/pdk). `make plots` also needs matplotlib.
 
 ```
 make              # netlists, layout, logic benches, and the whole circuit calibrated at typical
@@ -82,6 +82,11 @@ make layout       # build/gds/ts_sense.gds, and the pocket areas that ts_pockets
 make budget-runs  # the runs that the error budget reads (about 22 minutes on two cores)
 make budget       # the error budget beside its simulations
 make crossings    # each block's shortest bench at the crossed corners, outside CI
+make model        # build/model/ts_sense_model.osdi from model/ts_sense_model.va
+make model-mismatch   # 1,000 mismatch samples on the model at tt, outside CI
+make model-linearity  # every code on the model at every corner, outside CI
+make flow         # ts_cal through the stock OpenROAD flow into build/flow
+make plots        # the datasheet's plots from the last make signoff and make model-mismatch
 ```
 
 `make` prints the search results and the readings at 0, 35 and 70 °C. `make test` ends with signoff's verdict. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending. `.ci/run` installs what it uses and runs `make test`.
@@ -95,9 +100,11 @@ The table lists the folders.
 | xschem | leaf schematics, and the scripts that type out the DAC and buffer schematics |
 | spice | ts_sense, ts_pockets and ts_top |
 | layout | the layout script of ts_sense |
+| model | Verilog-A model of the core and trim DAC |
+| flow | OpenROAD flow script, configuration and constraints of ts_cal |
 | rtl | ts_cal |
-| benches | ngspice decks, the calibrate command bench, Icarus benches of ts_cal |
-| tsense | measurement code that the benches' posts call, and the error budget |
+| benches | ngspice decks, the calibrate, restore and model command benches, Icarus benches of ts_cal |
+| tsense | measurement and fitting code that the benches call, the model's long sweeps, and the error budget |
 | signoff | sign-off configuration, the project's copy of the locked limits, the pending list |
 | tests | pytest tests and their cases |
-| doc | design review table, design notes, and the layout picture with its script |
+| doc | datasheet, design review table, design notes, and the datasheet's plots with their script |

@@ -143,3 +143,30 @@ The mismatch rows were run once more with a second seed and 60 samples, on the s
 The commands were `signoff sim -j 3 signoff/tsense.toml trim --corner tt --schematic --samples 60 --seed 2`, the same without the last two options, and `signoff sim -j 3 signoff/tsense.toml cmp --corner tt --schematic` with and without `--samples 60 --seed 2`. The worst seed-2 sample has a comparator offset of +1.65 mV, so its search lands two codes above the best code.
 
 The comparator offset read in the whole circuit (σ 0.55 to 0.59 mV) is about 1.35 times the comparator bench's (0.42 to 0.46 mV) and over the 0.5 mV that the input pair is sized for. The cause was not found. The two benches draw their own samples, and the whole circuit adds the buffer's output and the reference's own spread to the comparator's bias. It sets the worst mismatch samples, and the stretch row stays missed.
+
+## 10 Behavioural model
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The first block run of the core and DAC gave vbp at 1.41 V and ptat at 1.0 V, with singular-matrix warnings. | The 1 pF load sat on an out node that no buffer drove. | The load goes only in decks that hold ts_buf. The model bench treats a singular matrix as a failed run. |
+| Away from code 40 the model's error grew with temperature, to about 0.11 mV at 70 °C. | The core feeds drift against the DAC head by about −0.65 % from 35 to 70 °C, which a fit at code 40 puts into η and K1. | A fitted feed drift (iunit_tc), which leaves about ±0.07 mV. |
+| A fit at one code could not tell η from K1. | Both scale V(n1) alike at a fixed current ratio. | The bench pushes a test current from n1 into g1 (through B1 only) at code 40, at five temperatures. A unit copy of the feed read 5 % low and could not stand in for B1's current. |
+| OpenVAF rejected the model. | `units` is a reserved word. | Renamed. |
+| The mismatch sweep moved F by 0.13 % with every mismatch at zero. | It split the DAC head again by nominal unit counts. | Mismatch is applied relative to the fitted split. A unit test caught it. |
+
+A1 carries every feed, the switched full scale and the twelve fixed units (3I + F + D), where the architecture, section 8, writes 3I + F. The constant factor ends up in K1 either way, and the model writes D out. The model and its fit are described in model/README.md.
+
+## 11 Power-up restore
+
+| Failure | Cause | Fix |
+|---|---|---|
+| In the first restore run, trim read 0 instead of the reset code 40 until the first load. | rst_n was released at 30 µs, before the first clock edge, and an rst_n that is low from time zero gives ts_cal no reset edge in the co-simulation. | The host holds rst_n low over two rising clock edges, and the bench checks that code 40 is held before the first load. calibrate had the same timing and now holds rst_n over its first clock edge. Its figures at tt did not change (`signoff sim signoff/tsense.toml calibrate --corner tt`: codes 39, 8 and 56 found, error_c 0.270 °C). |
+| A stored code that was not taken stopped the bench with an error. | A crash is no catch for a planted fault. | A code that is not held is counted in the figure code_misses, judged by its own row. A missing input or a failed simulation still stops the bench. |
+
+## 12 Trim logic through the flow
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The first routed run had −0.10 ns of setup slack on the release of rst_n. | With a half-period budget from the rising edge, the release could land on the falling edge at which both synchroniser flops sample, and the flow could not repair it. | The constraints release rst_n within a quarter period after a falling edge, clear of both edges. calibrate and restore release it 20 µs after the falling edge at 100 µs. |
+| Hold and removal misses of up to −0.64 ns after the clock tree, at cmp_meta's reset and from cmp_meta to cmp_sync. | Port budgets count from the mean clock arrival, so skew and the fast corner show up only once the tree is built. | Timing is repaired in the hook after the clock tree, with the constraints read again there. The worst hold slack is then +0.124 ns. |
+| A start that was never decoded stopped calibrate with an error, which a planted fault cannot count as a catch. | The bench raised an error when done never rose. | A search whose done never rose counts as a whole code range off (64 LSB), so cal_search fails on its figure. With start decoded on the wrong level, calibrate at tt printed three unfinished searches and 64 LSB (`signoff sim signoff/tsense.toml calibrate --corner tt` on a patched copy). |

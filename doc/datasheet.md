@@ -1,0 +1,206 @@
+# TS1 Temperature Sensor Datasheet
+
+## 1 Description
+
+TS1 is a microwatt on-chip temperature sensor IP for SKY130. Its analog output is 1.000 mV per kelvin, so the output in millivolts is the die temperature in kelvin, and it drives the 1 pF sampling load of the host ADC. After a one-point trim at 35 °C it reads within ±2.0 °C from 0 to 70 °C at 1.6 to 2.0 V.
+
+The sensing element is a stack of three sub-threshold nfet_01v8 pairs, each device with its body tied to its own source in an isolated p-well, whose ΔVGS add up to a voltage proportional to absolute temperature. A self-biased sub-threshold current reference with start-up feeds the stack. A 6-bit current-steering DAC trims the current-density ratio of the lowest pair, which scales the slope through absolute zero, so one trim point corrects slope and offset together. A unity-gain PMOS-input OTA buffers the stack onto the output. During calibration a continuous-time comparator compares the output with a reference voltage from the tester, and the successive-approximation logic ts_cal sets the trim code. In the field the host loads the code it stored at test after every power-up.
+
+```
+ vdd ─┬──────────────┬────────────────────────────┐
+      │              │ vbp                        │
+  ┌───┴────┐    ┌────┴─────┐  g1, n1   ┌────────┐ │ trim[5:0]
+  │ts_bias │vbp │ ts_core  │◄──────────┤ ts_dac │◄┼──────────────┐
+  │        ├───►│ 3 pairs  │           └────────┘ │              │
+  └────────┘    └────┬─────┘ ptat                 │         ┌────┴───┐
+                ┌────┴─────┐     out   ┌────────┐ │  cmp    │ ts_cal │◄─ clk, rst_n
+                │ ts_buf   ├────┬─────►│ ts_cmp ├─┼────────►│  SAR   │◄─ start, load
+                └──────────┘    │ vref►│        │◄┼─cal_en──┤        │◄─ trim_in[5:0]
+                             1 pF ADC  └────────┘ │         └───┬────┘
+                                                                └──► done
+```
+
+The reading is T = V(out) / (1.000 mV/K) − 273.15 °C.
+
+## 2 Pins
+
+The IP has the pins below. The digital pins swing between vss and vdd.
+
+| Pin | Block | Direction | Function |
+|---|---|---|---|
+| vdd, vss | ts_top | supply | 1.6 to 2.0 V |
+| out | ts_top | analog output | V(out) = T in kelvin, in mV, into the ADC's 1 pF |
+| vref | ts_top | analog input | tester reference during calibration, 308.15 mV at 35 °C, may float in the field |
+| cmp | ts_top, ts_cal | digital | high when out is above vref, low while cal_en is low |
+| trim[5:0] | ts_cal to ts_top | digital | trim code, reset to 40 |
+| cal_en | ts_cal to ts_top | digital | comparator on and half-LSB unit steered, high during a search |
+| clk | ts_cal | input | 10 kHz from the host |
+| rst_n | ts_cal | input | asynchronous reset, low active, released within 25 µs after a falling clock edge |
+| start | ts_cal | input | starts a search, taken on a rising clock edge |
+| load | ts_cal | input | copies trim_in into trim, taken on a rising clock edge |
+| trim_in[5:0] | ts_cal | input | stored code for load |
+| done | ts_cal | output | high from the end of a search until the next start, load or reset |
+
+## 3 Operating conditions
+
+The IP is specified over the conditions below. The sign-off corners tt (1.8 V, 27 °C), ss_cold (ss, 1.6 V, 0 °C, high resistance and capacitance) and ff_hot (ff, 2.0 V, 70 °C, low resistance and capacitance) span them.
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply voltage | 1.6 | 1.8 | 2.0 | V |
+| Die temperature | 0 | | 70 | °C |
+| Output load | | 1 | | pF |
+| Clock of ts_cal | | 10 | | kHz |
+| Trim temperature | | 35 | | °C |
+| vref at the trim temperature | | 308.15 | | mV |
+
+## 4 Characteristics
+
+Every figure in this section comes from one sign-off run, `make signoff` on 2026-12-25 (signoff 1.6c, SIGNOFF PASS on both configurations, 10 minutes on 8 cores), unless it names another. In that run ts_sense (the reference and the core) is simulated from its extracted layout with the pocket junctions beside it, and ts_dac, ts_buf and ts_cmp from their schematics, because they are not drawn. signoff therefore labels every whole-circuit row "on the schematic". The slope and the trim range are fitted by doc/plot_datasheet.py from the trim bench's sweeps in the same run.
+
+The table gives the figures at each corner.
+
+| Parameter | Limit | tt | ss_cold | ff_hot | Unit |
+|---|---|---|---|---|---|
+| Supply current, every analog block active | ≤ 1.0 at tt | 0.323 | 0.269 | 0.442 | µA |
+| Output slope, 0 to 70 °C at the best code | | 0.9997 | 0.9986 | 0.9994 | mV/K |
+| Error after calibration by ts_cal at 35 °C, read at 0, 35 and 70 °C | ≤ 2.0 | 0.270 | 0.298 | 0.323 | °C |
+| Error after one-point trim at the best code, 0 to 70 °C in 5 °C steps | ≤ 2.0 | 0.270 | 0.301 | 0.323 | °C |
+| Error before trim, at the reset code 40 | printed | 0.908 | 0.437 | 1.603 | °C |
+| Best code at 35 °C | 1 to 62 | 39 | 39 | 38 | |
+| LSB at the best code | | 0.600 | 0.600 | 0.593 | °C |
+| Largest LSB among reachable codes | | 0.969 | 0.971 | 0.967 | °C |
+| Trim range about the best code | | −18.2 / +18.2 | −18.2 / +18.3 | −17.6 / +18.8 | °C |
+| Output shift over 1.6 to 2.0 V at 35 °C, worst of best code, code 0 and code 63 | ≤ 1.0 | 0.113 | 0.117 | 0.111 | °C |
+| Output settling after a 10 µs supply ramp | ≤ 2.0 | 0.100 | 0.136 | 0.071 | ms |
+| Reference start-up after a 10 µs ramp | ≤ 1.0 | 0.090 | 0.126 | 0.059 | ms |
+| Reference start-up after a 10 ms ramp | ≤ 1.0 | 0 | 0 | 0 | ms |
+| Buffer phase margin into 1 pF and the comparator, smaller of idle and searching | ≥ 55 | 82.9 | 80.2 | 79.8 | ° |
+| Calibration search, distance from the best code (three searches) | ≤ 1 | 0 | 0 | 0 | LSB |
+| Restored output against each stored code's operating point, codes 8 and 56 | ≤ 1.0 | 0.003 | 0.004 | 0.004 | °C |
+
+A start-up time of 0 means that the reference tracks the slow ramp and is within 5 % of its working value when the ramp ends. The error after trim at 0, 35 and 70 °C is plotted below for every corner, on the extracted core.
+
+![Error after trim against temperature](error_vs_temperature.png)
+
+Mismatch is judged on 30 fixed-seed samples at tt, each trimmed at the code that its own comparator trip point picks. The table gives the results of the same run.
+
+| Parameter | Limit | Value | Unit |
+|---|---|---|---|
+| Worst error after trim, 30 samples | ≤ 3.0 (stretch 1.5) | 1.227 (sample 7) | °C |
+| Worst error before trim at code 40 | printed | 6.21 | °C |
+| Best codes of the 30 samples | | 29 to 45 | |
+| Comparator trip offset in the whole circuit, σ of 30 samples | | 0.48 | mV |
+
+The histogram shows the worst error after trim of the 30 samples, with the 1,000 samples of the model's mismatch sweep (section 6) behind them.
+
+![Error under mismatch](error_mismatch.png)
+
+The output at 35 °C moves with the trim code as below. The step grows with the code because the trim acts through ln N1, which is why the typical part is centred near code 40.
+
+![Output against trim code](output_vs_code.png)
+
+## 5 Trim and calibration
+
+A start pulse raises cal_en, waits one clock for the comparator to bias, then tests bits 5 to 0 in three clocks each (set and settle, then two synchronising clocks). A search takes 19 clocks, 1.9 ms at 10 kHz, which the logic bench checks for all 64 targets. While cal_en is high the half-LSB unit lowers out by half an LSB, so the search rounds to the nearest code once cal_en falls. The whole-circuit calibration (ts_cal co-simulated in Icarus) searched with vref at 308.15 mV and at the outputs of codes 8 and 56, and ended on the best code every time at every corner.
+
+After power-up the host must hold rst_n low over a rising clock edge and then load its stored code. The restore run ramps the supply in 10 µs, loads codes 8 and 56 in turn, and finds trim holding 40, 8 and 56 in its three windows at every corner, with out within 0.004 °C of each code's operating point.
+
+ts_cal is hardened by the kit's stock OpenROAD flow on sky130hd (`make flow`, or the flow bench of the sign-off run), timed at the slow (ss, 1.60 V, −40 °C) and fast (ff, 1.95 V, −40 °C) Liberty with a 5 % derate. The flow's own LVS step fails as installed and was not run. The table gives the routed result of the sign-off run.
+
+| Parameter | Limit | Value | Unit |
+|---|---|---|---|
+| Detailed-route violations | 0 | 0 | |
+| Worst setup slack (slow 998.541, fast 999.583) | ≥ 0 | 998.541 | ns |
+| Worst hold slack (slow 0.327, fast 0.124) | ≥ 0 | 0.124 | ns |
+| Cells, taps included | | 138 | |
+| Cell area | | 1,232 | µm² |
+| Die | | 60 × 60 | µm |
+
+## 6 Behavioural model
+
+The Verilog-A model (model/ts_sense_model.va, compiled by OpenVAF with `make model`) covers the core and the trim DAC, and carries the buffer as a gain and an offset:
+
+    V(n1)   = η(T)·UT·[ln(K1·(3I + F + D)/(I + F − x(code))) − ln d],   d = 1 − exp(−V(n1)/UT)
+    V(ptat) = V(n1) + η(T)·UT·ln(N2·N3) + Vos + c·(T − T0)²
+
+x(code) is the DAC current into n1, and d is the drain factor of A1, solved from the model's own V(n1). The model bench fits the parameters at code 40 from block simulations of the extracted ts_sense and the DAC at the same corner, runs the model into the transistor-level ts_buf, and compares it with the whole circuit on transistors at out. The model and its fit are described in model/README.md.
+
+The fitted parameters at tt from the sign-off run are listed below.
+
+| Parameter | Value | Parameter | Value |
+|---|---|---|---|
+| η | 1.5345 | η drift | 206 ppm/K |
+| K1 | 3.766 | N2·N3 | 105.0 |
+| Vos | 18.02 mV | c | −0.094 µV/K² |
+| I | 27.27 nA | I drift against the DAC | 170 ppm/K |
+| F | 42.10 nA | D | 8.00 nA |
+| Buffer gain | 0.99921 | Buffer offset | 0.391 mV |
+
+The model agrees with the transistors as follows in the same run, at tt.
+
+| Parameter | Limit | Value | Unit |
+|---|---|---|---|
+| Agreement at the best code (39), 0, 35 and 70 °C | ≤ 0.3 | 0.010 | °C |
+| Agreement at codes 0, 40 and 63, 0, 35 and 70 °C | ≤ 0.3 | 0.054 (code 0, 70 °C) | °C |
+
+Two long sweeps run on the model outside CI. Each was run once on 2026-12-25 on the design of this release, with `make -o layout -o netlists model-mismatch` and `make -o layout -o netlists model-linearity`, both exiting 0 (`-o` keeps make from rebuilding the layout and netlists that were already built). Their parameters come from the model bench at each corner.
+
+The mismatch sweep draws 1,000 samples at tt (seed 1). Threshold σ is taken from the combined models' AVT on the schematics' device areas, PMOS mirror currents move by their gm/ID, the comparator σ (0.417 mV) comes from 30 samples of the comparator bench, and the buffer offset σ is 1.285 mV. Each sample is trimmed at 35 °C by the search with its own comparator and buffer offsets, and read from 0 to 70 °C in 5 °C steps. The reference current itself is not varied. The table gives its results.
+
+| Parameter | Value | Unit |
+|---|---|---|
+| Worst error after trim, code picked by the comparator | 2.315 (sample 500) | °C |
+| Mean of that error | 0.559 | °C |
+| Samples over 1.5 / 2.0 / 3.0 °C | 12 / 1 / 0 | |
+| Worst error after trim at the best code | 0.898 | °C |
+| Worst error before trim at code 40 | 7.222 | °C |
+| Best codes | 28 to 49 | |
+
+Sample 500 has a comparator offset of −1.62 mV (3.9 σ), which picks code 32 against its best code 35. In the whole circuit the comparator trip offset has a σ about 1.35 times that of the comparator bench, so this sweep may be optimistic on the comparator term.
+
+The linearity sweep reads every code at 0, 35 and 70 °C at each corner. Every corner is monotonic at every temperature. The table gives the range and the step sizes.
+
+| Corner | Temperature (°C) | Range, code 0 to 63 (°C) | Smallest LSB (°C) | Largest LSB (°C) |
+|---|---|---|---|---|
+| tt | 0 | 32.14 | 0.323 | 0.850 |
+| tt | 35 | 36.41 | 0.367 | 0.961 |
+| tt | 70 | 40.71 | 0.411 | 1.072 |
+| ss_cold | 35 | 36.47 | 0.367 | 0.964 |
+| ff_hot | 35 | 36.37 | 0.367 | 0.958 |
+
+At tt and 35 °C the steps either side of code 39 are 0.599 and 0.609 °C.
+
+## 7 Layout and area
+
+ts_sense (the reference and the core) is drawn by one Magic script with the kit's device generators (`make layout`). The core lies in one row mirrored about A1 (ptat, n2, n1, A1, n1, n2, ptat), with each isolated p-well split into two deep n-well pockets so that every pair shares a common centroid. It passes KLayout's and Magic's DRC and LVS in `signoff run signoff/ts_sense.toml` (same run), and its bounding box is 6,846 µm² against the 8,000 µm² budget.
+
+![Layout of ts_sense](ts_sense_layout.png)
+
+The other analog blocks are not drawn. Their area is estimated from their schematics' device area at the drawn ts_sense's own ratio of cell to device area (4.12), which holds the deep n-well pockets and so overstates plain arrays. ts_cal is the routed die of the flow. The table gives the estimate, printed by doc/plot_datasheet.py.
+
+| Block | Device area (µm²) | Cell area (µm²) | Source |
+|---|---|---|---|
+| ts_sense | 1,662 | 6,846 | drawn |
+| ts_dac | 1,257 | 5,177 | estimated |
+| ts_buf | 560 | 2,307 | estimated |
+| ts_cmp | 1,954 | 8,050 | estimated |
+| ts_cal | 1,232 (cells) | 3,600 | routed die |
+| Total | | 25,980 | |
+
+The estimate is 0.026 mm², over the 0.02 mm² that the architecture budgets for the whole IP. The comparator's input pair and load, sized for offset, are its largest part.
+
+## 8 Verification
+
+The sign-off run judged two configurations. signoff/ts_sense.toml judges the drawn ts_sense alone (DRC, LVS, extraction, start-up after 10 µs and 10 ms ramps, and its area). signoff/tsense.toml judges every row of the specification and the project's own rows at tt, ss_cold and ff_hot, with the extracted ts_sense in every bench. Both ended SIGNOFF PASS, and signoff/pending is empty. Every planted fault was caught in that run, as the table shows.
+
+| Fault | Slip | Row that failed |
+|---|---|---|
+| fault_startup_open | MK's drain cut in the schematic and the layout | bias_startup, 13 ms |
+| fault_layout | half of B2 drawn in the n1 well | LVS of ts_sense, n1 and n2 shorted |
+| fault_model_circuit | bit 4 of the DAC one unit short | model_codes, 0.673 °C |
+| fault_logic | cmp synchroniser on the rising edge | logic_bench, 73 failures |
+| fault_start_tied_low | start decoded on the wrong level | cal_search, 64 LSB (no search finished) |
+| fault_load_tied_low | load taken only after a finished search | restore, 17.5 °C |
+
+What is not covered: ts_dac, ts_buf and ts_cmp are simulated from their schematics with junction areas and estimated wire loads, not from a layout. ngspice's devices are silent in transient, so no noise figure is given. The flow's LVS of ts_cal was not run. The crossed corners and a second mismatch seed were run once outside CI, and their results are in doc/design_notes.md.
