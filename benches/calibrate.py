@@ -28,14 +28,7 @@ RESET_RELEASE_S = 120e-6
 # ------------------------------------------------------------------------------
 
 SWEEP = f"""
-.include {ROOT}/benches/drivers.spice
-vdd   vdd   0 {{vdd}}
-vdig  vdig  0 {{vdd}}
-vcode code  0 40
-ven   en_in 0 0
-xcode code en_in vdig trim5 trim4 trim3 trim2 trim1 trim0 cal_en code_drivers
-vsref vref_src 0 0.30815
-rref  vref_src vref 10k
+{cosim.STILL_HOST}
 cload out 0 1p
 xdut vdd 0 trim5 trim4 trim3 trim2 trim1 trim0 cal_en out vref cmp ts_top
 .control

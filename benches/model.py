@@ -10,7 +10,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from tsense import measure, model_fit  # noqa: E402
+from tsense import cosim, measure, model_fit  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL_SOURCE = ROOT / "model" / "ts_sense_model.va"
@@ -24,47 +24,12 @@ EQUATION_TOLERANCE_V = 1e-6
 
 
 # ------------------------------------------------------------------------------
-# ngspice
-# ------------------------------------------------------------------------------
-
-def run(folder, name, body):
-    """Run one deck on the sign-off header and cells; returns the log text."""
-    deck = folder / f"{name}.sp"
-    deck.write_text(
-        f"* model {name}\n"
-        f".include {os.environ['SIGNOFF_HEADER']}\n"
-        f".include {os.environ['SIGNOFF_NETLIST']}\n"
-        f"{body}\n.end\n")
-    log = folder / f"{name}.log"
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    failed = [line for line in text.splitlines() if line.lower().startswith(("error", "fatal")) or "aborted" in line.lower()
-              or "timestep too small" in line.lower() or "unknown model" in line.lower() or "singular matrix" in line.lower()]
-    if done.returncode or failed:
-        raise RuntimeError(f"ngspice failed on {deck}: exit {done.returncode}; {failed[:2]}")
-    return text
-
-
-STIMULUS = f"""
-.include {ROOT}/benches/drivers.spice
-vdd   vdd      0 {{vdd}}
-vdig  vdig     0 {{vdd}}
-vcode code     0 {measure.RESET_CODE}
-ven   en_in    0 0
-xcode code en_in vdig trim5 trim4 trim3 trim2 trim1 trim0 cal_en code_drivers
-vsref vref_src 0 {measure.VREF_35C}
-rref  vref_src vref 10k
-"""
-
-
-# ------------------------------------------------------------------------------
 # Core and DAC as transistors at code 40, with a current injected through B1
 # ------------------------------------------------------------------------------
 
 BLOCK = f"""
 .include {ROOT}/spice/ts_pockets.spice
-{STIMULUS}
+{cosim.STILL_HOST}
 xsense   vdd 0 vbp g1 n1 n2 ptat ts_sense
 xpockets vdd n1 n2 ptat ts_pockets
 xdac     vdd 0 vbp trim5 trim4 trim3 trim2 trim1 trim0 cal_en dac_g1 dac_n1 ts_dac
@@ -93,7 +58,7 @@ wrdata block.txt v(ptat) v(n1) v(vbp) v(vdd) i(vig1) i(vin1) i(vunit) i(vunit_st
 
 
 def block(folder):
-    run(folder, "block", BLOCK)
+    cosim.run(folder, "model", "block", BLOCK, top=False)
     names = ["i-sweep", "v(ptat)", "v(n1)", "v(vbp)", "v(vdd)", "i(vig1)", "i(vin1)", "i(vunit)", "i(vunit_step)"]
     table = measure.read_table(folder / "block.txt", names, len(FIT_TEMPS_C) * len(DELTAS_A))
     count = len(DELTAS_A)
@@ -123,7 +88,7 @@ def block(folder):
 def model_deck(params, osdi):
     cards = " ".join(f"{name}={value:.12g}" for name, value in params.items())
     return f"""
-{STIMULUS}
+{cosim.STILL_HOST}
 nsense vdd 0 vbp trim5 trim4 trim3 trim2 trim1 trim0 cal_en n1 ptat model_out ts_model
 .model ts_model ts_sense_model {cards}
 xbuf   vdd 0 vbp ptat out ts_buf
@@ -147,7 +112,7 @@ def model_run(folder, params):
     done = subprocess.run(["openvaf", str(MODEL_SOURCE), "-o", str(osdi)], capture_output=True, text=True)
     if done.returncode or not osdi.is_file():
         raise RuntimeError(f"openvaf failed: {(done.stdout + done.stderr).strip()[-300:]}")
-    run(folder, "model", model_deck(params, osdi))
+    cosim.run(folder, "model", "model", model_deck(params, osdi), top=False)
     table = measure.read_table(folder / "model.txt", ["v-sweep", "v(out)", "v(ptat)"], len(READ_TEMPS_C) * measure.CODES)
     outs, ptats = {}, {}
     for index, temp in enumerate(READ_TEMPS_C):
@@ -164,9 +129,10 @@ def model_run(folder, params):
 # Whole circuit on transistors
 # ------------------------------------------------------------------------------
 
-CODES_35 = f"""
-.include {ROOT}/spice/ts_top.spice
-{STIMULUS}
+def circuit_deck(control):
+    """ts_top with the host held still, then the given analyses."""
+    return f"""
+{cosim.STILL_HOST}
 xdut  vdd 0 trim5 trim4 trim3 trim2 trim1 trim0 cal_en out vref cmp ts_top
 cload out 0 1p
 
@@ -175,42 +141,30 @@ set num_threads=1
 save v(out)
 set wr_singlescale
 set wr_vecnames
-dc vcode 0 63 1 temp 35 35 1
-wrdata circuit_codes.txt v(out)
+{control}
 .endc
 """
+
+
+CODES_35 = circuit_deck("dc vcode 0 63 1 temp 35 35 1\nwrdata circuit_codes.txt v(out)")
 
 
 def temps_deck(codes):
     blocks = "\n".join(f"alter vcode dc = {code}\ndc temp {READ_TEMPS_C[0]} {READ_TEMPS_C[-1]} {READ_TEMPS_C[-1] - READ_TEMPS_C[0]}\n"
                        f"let code = 0*v(out) + {code}\nwrdata circuit_temps.txt v(out) code" for code in codes)
-    return f"""
-.include {ROOT}/spice/ts_top.spice
-{STIMULUS}
-xdut  vdd 0 trim5 trim4 trim3 trim2 trim1 trim0 cal_en out vref cmp ts_top
-cload out 0 1p
-
-.control
-set num_threads=1
-save v(out)
-set wr_singlescale
-set wr_vecnames
-set appendwrite
-{blocks}
-.endc
-"""
+    return circuit_deck(f"set appendwrite\n{blocks}")
 
 
 def circuit(folder):
     """Every code at 35 C, then 0 and 70 C at the best code and the checked codes."""
-    run(folder, "circuit_codes", CODES_35)
+    cosim.run(folder, "model", "circuit_codes", CODES_35)
     table = measure.read_table(folder / "circuit_codes.txt", ["v-sweep", "v(out)"], measure.CODES)
     if [round(code) for code in table["v-sweep"]] != list(range(measure.CODES)):
         raise ValueError("circuit_codes.txt does not hold codes 0 to 63 in order")
     best = measure.best_code(table["v(out)"])
 
     codes = sorted({best, *CHECK_CODES})
-    run(folder, "circuit_temps", temps_deck(codes))
+    cosim.run(folder, "model", "circuit_temps", temps_deck(codes))
     ends = [READ_TEMPS_C[0], READ_TEMPS_C[-1]]
     blocks = measure.read_blocks(folder / "circuit_temps.txt", ["temp-sweep", "v(out)", "code"], len(ends))
     if sorted(blocks) != codes:

@@ -1,10 +1,12 @@
 # ==============================================================================
-# cosim.py  -  whole-circuit decks with ts_cal in Icarus
+# cosim.py  -  command-bench decks, with ts_cal in Icarus
 # ==============================================================================
 
 import os
 import subprocess
 from pathlib import Path
+
+from . import measure
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -13,21 +15,20 @@ ROOT = Path(__file__).resolve().parent.parent
 # ngspice on the sign-off header
 # ------------------------------------------------------------------------------
 
-def run(folder, bench, name, body):
-    """Run one deck on the sign-off header and cells; returns the log text."""
+def run(folder, bench, name, body, top=True):
+    """Run one deck on the sign-off header and cells, with ts_top's levels
+    unless top is false; returns the log text."""
+    includes = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]]
+    if top:
+        includes.append(ROOT / "spice" / "ts_top.spice")
     deck = folder / f"{name}.sp"
-    deck.write_text(
-        f"* {bench} {name}\n"
-        f".include {os.environ['SIGNOFF_HEADER']}\n"
-        f".include {os.environ['SIGNOFF_NETLIST']}\n"
-        f".include {ROOT}/spice/ts_top.spice\n"
-        f"{body}\n.end\n")
+    deck.write_text(f"* {bench} {name}\n" + "".join(f".include {path}\n" for path in includes) + f"{body}\n.end\n")
     log = folder / f"{name}.log"
     with open(log, "w") as handle:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
-    failed = [line for line in text.splitlines() if line.lower().startswith(("error", "fatal")) or "aborted" in line.lower()
-              or "timestep too small" in line.lower()]
+    failed = [line for line in text.splitlines() if line.lower().startswith(("error", "fatal"))
+              or any(words in line.lower() for words in ("aborted", "timestep too small", "unknown model", "singular matrix"))]
     if done.returncode or failed:
         raise RuntimeError(f"ngspice failed on {deck}: exit {done.returncode}; {failed[:2]}")
     return text
@@ -44,6 +45,22 @@ def measured(text):
             except ValueError:
                 continue
     return found
+
+
+# ------------------------------------------------------------------------------
+# Host held still: supplies, the code through the logic's buffers, vref
+# ------------------------------------------------------------------------------
+
+STILL_HOST = f"""
+.include {ROOT}/benches/drivers.spice
+vdd   vdd      0 {{vdd}}
+vdig  vdig     0 {{vdd}}
+vcode code     0 {measure.RESET_CODE}
+ven   en_in    0 0
+xcode code en_in vdig trim5 trim4 trim3 trim2 trim1 trim0 cal_en code_drivers
+vsref vref_src 0 {measure.VREF_35C}
+rref  vref_src vref 10k
+"""
 
 
 # ------------------------------------------------------------------------------

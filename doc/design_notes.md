@@ -148,11 +148,11 @@ The comparator offset read in the whole circuit (σ 0.55 to 0.59 mV) is about 1.
 
 | Failure | Cause | Fix |
 |---|---|---|
-| The first block run of the core and DAC gave vbp at 1.41 V and ptat at 1.0 V, with singular-matrix warnings. | The 1 pF load sat on an out node that no buffer drove. | The load goes only in decks that hold ts_buf. The model bench treats a singular matrix as a failed run. |
-| Away from code 40 the model's error grew with temperature, to about 0.11 mV at 70 °C. | The core feeds drift against the DAC head by about −0.65 % from 35 to 70 °C, which a fit at code 40 puts into η and K1. | A fitted feed drift (iunit_tc), which leaves about ±0.07 mV. |
+| The first block run of the core and DAC gave vbp at 1.41 V and ptat at 1.0 V, with singular-matrix warnings (model bench at tt). | The 1 pF load sat on an out node that no buffer drove. | The load goes only in decks that hold ts_buf. The command benches (calibrate, restore and model) treat a singular matrix as a failed run. |
+| Away from code 40 the model's error grew with temperature, to about 0.11 mV at 70 °C (model bench at tt, extracted core, before the drift term). | The core feeds drift against the DAC head by about −0.65 % from 35 to 70 °C, which a fit at code 40 puts into η and K1. | A fitted feed drift (iunit_tc), which leaves about ±0.07 mV in the same bench. |
 | A fit at one code could not tell η from K1. | Both scale V(n1) alike at a fixed current ratio. | The bench pushes a test current from n1 into g1 (through B1 only) at code 40, at five temperatures. A unit copy of the feed read 5 % low and could not stand in for B1's current. |
 | OpenVAF rejected the model. | `units` is a reserved word. | Renamed. |
-| The mismatch sweep moved F by 0.13 % with every mismatch at zero. | It split the DAC head again by nominal unit counts. | Mismatch is applied relative to the fitted split. A unit test caught it. |
+| The mismatch sweep moved F by 0.13 % with every mismatch at zero (a unit test of the sweep's draw, on model parameters). | It split the DAC head again by nominal unit counts. | Mismatch is applied relative to the fitted split. A unit test caught it. |
 
 A1 carries every feed, the switched full scale and the twelve fixed units (3I + F + D), where the architecture, section 8, writes 3I + F. The constant factor ends up in K1 either way, and the model writes D out. The model and its fit are described in model/README.md.
 
@@ -167,6 +167,6 @@ A1 carries every feed, the switched full scale and the twelve fixed units (3I + 
 
 | Failure | Cause | Fix |
 |---|---|---|
-| The first routed run had −0.10 ns of setup slack on the release of rst_n. | With a half-period budget from the rising edge, the release could land on the falling edge at which both synchroniser flops sample, and the flow could not repair it. | The constraints release rst_n within a quarter period after a falling edge, clear of both edges. calibrate and restore release it 20 µs after the falling edge at 100 µs. |
-| Hold and removal misses of up to −0.64 ns after the clock tree, at cmp_meta's reset and from cmp_meta to cmp_sync. | Port budgets count from the mean clock arrival, so skew and the fast corner show up only once the tree is built. | Timing is repaired in the hook after the clock tree, with the constraints read again there. The worst hold slack is then +0.124 ns. |
+| The first routed run had −0.10 ns of setup slack on the release of rst_n (flow bench, `signoff sim signoff/tsense.toml flow`). | With a half-period budget from the rising edge, the release could land on the falling edge at which both synchroniser flops sample, and the flow could not repair it. | The constraints release rst_n within a quarter period after a falling edge, clear of both edges. calibrate and restore release it 20 µs after the falling edge at 100 µs. |
+| Hold and removal misses of up to −0.64 ns after the clock tree, at cmp_meta's reset and from cmp_meta to cmp_sync (the same flow bench). | Port budgets count from the mean clock arrival, so skew and the fast corner show up only once the tree is built. | Timing is repaired in the hook after the clock tree, with the constraints read again there. The worst hold slack is then +0.124 ns. |
 | A start that was never decoded stopped calibrate with an error, which a planted fault cannot count as a catch. | The bench raised an error when done never rose. | A search whose done never rose counts as a whole code range off (64 LSB), so cal_search fails on its figure. With start decoded on the wrong level, calibrate at tt printed three unfinished searches and 64 LSB (`signoff sim signoff/tsense.toml calibrate --corner tt` on a patched copy). |
