@@ -11,7 +11,7 @@ LEAVES   := ts_bias ts_core ts_dac ts_buf ts_cmp
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists logic typical pytest signoff test crossings clean layout budget budget-runs model model-mismatch model-linearity flow plots
+.PHONY: all netlists logic typical pytest signoff test crossings clean layout check-layout budget budget-runs model model-mismatch model-linearity flow plots
 
 all: netlists logic typical
 
@@ -90,13 +90,31 @@ typical: netlists logic layout
 # Layout of ts_sense
 # ------------------------------------------------------------------------------
 
-layout:
+STRESS_REPORT  := $(BUILD)/gds/ts_sense_stress.txt
+STRESS_NETLIST := $(BUILD)/stress/ts_sense.spice
+SENSE_SCHEMATIC := spice/ts_sense.spice $(BUILD)/xschem/ts_bias.spice $(BUILD)/xschem/ts_core.spice
+
+# The GDS, the stress report and Magic's extraction with SA and SB are written
+# whatever the report says, so that a planted layout fault reaches the
+# benches. An extraction that does not match the schematic leaves no
+# annotated netlist, and the sign-off then fails on it.
+layout: netlists
 	@mkdir -p $(BUILD)/gds
 	cd $(BUILD)/gds && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 		$(CURDIR)/layout/ts_sense.tcl $(CURDIR)/$(BUILD)/gds/ts_sense.gds >ts_sense.log 2>&1 </dev/null \
 		|| { tail -20 ts_sense.log; exit 1; }
 	@test -s $(BUILD)/gds/ts_sense.gds || { tail -20 $(BUILD)/gds/ts_sense.log; exit 1; }
 	@cat $(BUILD)/gds/ts_sense_pockets.txt
+	@rm -f $(STRESS_NETLIST)
+	@signoff extract -D stress_netlist= --out $(BUILD)/signoff/ts_sense.magic --to $(BUILD)/magic \
+		signoff/ts_sense.toml ts_sense >$(BUILD)/gds/extract.log 2>&1 \
+	&& $(PYTHON) -m tsense.stress annotate --report $(STRESS_REPORT) --extracted $(BUILD)/magic/ts_sense.spice \
+		--schematic $(SENSE_SCHEMATIC) --out $(STRESS_NETLIST) >>$(BUILD)/gds/extract.log 2>&1 \
+	|| echo "no annotated extraction of ts_sense: $$(tail -1 $(BUILD)/gds/extract.log)"
+
+# stress means, centroids and DRC count of the drawn ts_sense
+check-layout: layout
+	$(PYTHON) -m tsense.stress check --report $(STRESS_REPORT) --netlist $(STRESS_NETLIST)
 
 # ------------------------------------------------------------------------------
 # Error budget against the runs that check it
@@ -127,7 +145,7 @@ signoff: netlists logic layout model
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo; echo "signoff/pending:"; sed 's/^/  /' signoff/pending; exit $$status
 
-test: pytest signoff
+test: pytest check-layout signoff
 
 # ------------------------------------------------------------------------------
 # Crossed corners, outside CI

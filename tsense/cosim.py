@@ -19,10 +19,10 @@ ROOT = Path(__file__).resolve().parent.parent
 FAILURES = ("aborted", "timestep too small", "unknown model", "singular matrix", "transient op started")
 
 
-def run(folder, bench, name, body, top=True):
-    """Run one deck on the sign-off header and cells, with ts_top's levels
-    unless top is false; returns the log text."""
-    includes = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]]
+def run(folder, bench, name, body, top=True, netlist=None):
+    """Run one deck on the sign-off header and cells (or the cells of netlist),
+    with ts_top's levels unless top is false; returns the log text."""
+    includes = [os.environ["SIGNOFF_HEADER"], netlist or os.environ["SIGNOFF_NETLIST"]]
     if top:
         includes.append(ROOT / "spice" / "ts_top.spice")
     deck = folder / f"{name}.sp"
