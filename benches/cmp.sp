@@ -89,8 +89,10 @@ if delay_fall_us > delay_us
 end
 print delay_fall_us delay_us
 
-* Idle current with cal_en low
+* Idle current and level with cal_en low. out steps to 10 mV above vref,
+* where an enabled comparator would drive cmp high.
 alter ven dc = 0
+alter @vstep[pulse] = [ -10m 10m 20u 1u 1u 1 2 ]
 tran 1u 200u
 meas tran idd_off avg i(vdd) from=100u to=200u
 meas tran cmp_off_v max v(cmp) from=100u to=200u

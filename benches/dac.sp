@@ -66,6 +66,7 @@ dc vcode 0 63 1
 let xlow  = i(vn1)
 let half_lsb = (xlow[0] - dc1.x[0]) / dc1.lsb
 let leak_g1_pa = i(vg1)[63] * 1e12
+let leak_g1_pct = 100 * abs(i(vg1)[63]) / dc1.lsb
 let total2 = i(vn1) + i(vg1)
 let span2  = (vecmax(total2) - vecmin(total2)) / mean(total2) * 100
 if span2 > dc1.span
@@ -82,5 +83,6 @@ echo "half_lsb = $&half_lsb"
 echo "idac_na = $&dc1.idac_na"
 echo "dump_na = $&dc1.dump_na"
 echo "leak_g1_pa = $&leak_g1_pa"
+echo "leak_g1_pct = $&leak_g1_pct"
 .endc
 .end

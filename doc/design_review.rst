@@ -211,7 +211,9 @@ unless stated otherwise.
      - Project rows on the headroom margin, the comparator's delay, idle
        current and disabled level, the DAC's smallest step, half-LSB size and
        g1 leakage, and the leak shift.
-     - Waits on the bench repairs that come with the redraw of ts_sense.
+     - Rows ``headroom_margin``, ``cmp_delay``, ``cmp_idle_current``,
+       ``cmp_idle_level``, ``dac_min_step``, ``dac_half_lsb``,
+       ``dac_leak_g1`` and ``leak_shift`` at every corner.
    * - D5
      - The half-LSB rounding is checked only in Icarus. A swapped or
        mis-sized half unit still ends every transistor-level search within
