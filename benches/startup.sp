@@ -8,9 +8,10 @@
 .param vref=0.30815
 .param ramp=10u
 
-* dc value for the working-state operating point, pwl for the ramp
+* dc value for the working-state operating point, pwl for the ramp. The
+* logic supply ramps with vdd, as the trim logic's does on a chip.
 vdd   vdd   0 dc {vdd} pwl(0 0 {ramp} {vdd})
-vdig  vdig  0 {vdd}
+vdig  vdig  0 dc {vdd} pwl(0 0 {ramp} {vdd})
 
 vcode code  0 40
 vcal  cal_in 0 0
