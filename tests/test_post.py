@@ -503,3 +503,99 @@ def test_sleep_missing_figure_fails(tmp_path):
     (tmp_path / "run.log").write_text(SLEEP_LOG.replace("cmp_pa = 6.5865600000e-01\n", ""))
     with pytest.raises(ValueError):
         post.sleep(tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# Long supply dip
+# ------------------------------------------------------------------------------
+
+def write_dip(folder, hold=10e-3, end=12.32e-3, kick=0.02, tau=4e-4, target=0.30087, current=25e-9):
+    """Full supply, 10 us down to 1.0 V, held, 10 us back; out and the
+    reference current recover exponentially from the return."""
+    fall, edge = 1e-4, 1e-5
+    back = fall + 2 * edge + hold
+    lines = [" time v(out) v(vdd) i(vmon)"]
+    for step in range(round(end / 1e-5) + 1):
+        time = step * 1e-5
+        if time < fall:
+            vdd = 1.8
+        elif time < fall + edge:
+            vdd = 1.8 - 0.8 * (time - fall) / edge
+        elif time <= back - edge + 1e-12:
+            vdd = 1.0
+        elif time < back:
+            vdd = 1.0 + 0.8 * (time - back + edge) / edge
+        else:
+            vdd = 1.8
+        if time < fall:
+            out, bias = target, current
+        elif time < back:
+            out, bias = 0.28, 1e-9
+        else:
+            decay = math.exp(-(time - back) / tau)
+            out, bias = target + kick * decay, current * (1 - decay)
+        lines.append(f" {time:.9e} {out:.9e} {vdd:.6f} {bias:.9e}")
+    (folder / "dip.txt").write_text("\n".join(lines) + "\n")
+    (folder / "run.log").write_text(f"target {target} {current}\n")
+
+
+def test_dip_error_and_recovery(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    write_dip(tmp_path)
+    figures = post.dip(tmp_path)
+    # 20 mV decaying with 0.4 ms, read 2 ms after the return
+    assert figures["dip_error_c"] == pytest.approx(20 * math.exp(-5), rel=1e-3)
+    # within 1 mV after ln(20) tau, within 5 % after ln(20) tau as well
+    assert figures["dip_settle_ms"] == pytest.approx(0.4 * math.log(20), abs=0.011)
+    assert figures["dip_bias_ms"] == pytest.approx(0.4 * math.log(20), abs=0.011)
+    assert figures["dip_out_mv"] == pytest.approx(280)
+
+
+def test_dip_never_back_is_whole_run(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    write_dip(tmp_path, tau=1e-1)
+    figures = post.dip(tmp_path)
+    assert figures["dip_error_c"] > 19
+    assert figures["dip_settle_ms"] == pytest.approx(2.2)
+
+
+def test_dip_short_hold_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    write_dip(tmp_path, hold=5e-3, end=7.32e-3)
+    with pytest.raises(ValueError, match="for 5 ms"):
+        post.dip(tmp_path)
+
+
+def test_dip_run_ending_early_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    write_dip(tmp_path, end=11e-3)
+    with pytest.raises(ValueError, match="before out is judged"):
+        post.dip(tmp_path)
+
+
+def test_dip_garbled_or_missing_inputs_fail(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    write_dip(tmp_path)
+    with open(tmp_path / "run.log", "a") as log:
+        log.write("Note: Transient op started\n")
+    with pytest.raises(ValueError):
+        post.dip(tmp_path)
+    write_dip(tmp_path)
+    (tmp_path / "run.log").write_text("target 0.30087\n")
+    with pytest.raises(ValueError):
+        post.dip(tmp_path)
+    write_dip(tmp_path)
+    path = tmp_path / "dip.txt"
+    path.write_text(path.read_text().replace("1.000000", "nan", 1))
+    with pytest.raises(ValueError):
+        post.dip(tmp_path)
+    (tmp_path / "dip.txt").unlink()
+    with pytest.raises(OSError):
+        post.dip(tmp_path)
+
+
+def test_dip_dead_target_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    write_dip(tmp_path, current=1e-9)
+    with pytest.raises(ValueError, match="half the typical"):
+        post.dip(tmp_path)

@@ -144,6 +144,58 @@ def sleep(folder):
     return figures
 
 
+# dip bench: the supply's level and length in the dip, the band, and how
+# long after the return it is judged
+DIP_LEVEL_V = 1.0
+DIP_HOLD_S = 10e-3
+DIP_SUPPLY_V = 0.01
+DIP_BAND_V = 1.0 * measure.SLOPE_V_PER_K
+DIP_AFTER_S = 2e-3
+
+
+def dip(folder):
+    _operating_point_held(folder)
+    out, current = _echoed(folder, "target", 2)
+    if current < measure.TYPICAL_REFERENCE_A / 2:
+        raise ValueError(f"the working-state operating point holds {current:.3g} A, under half the typical reference current")
+    run = measure.read_table(folder / "dip.txt", ["time", "v(out)", "v(vdd)", "i(vmon)"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    times, outs, supply, currents = run["time"], run["v(out)"], run["v(vdd)"], run["i(vmon)"]
+
+    # the supply must start full, sit at the dip's level for the whole hold,
+    # and come back
+    if abs(supply[0] - vdd) > DIP_SUPPLY_V:
+        raise ValueError(f"the supply starts at {supply[0]:.4f} V, not {vdd:.4f} V")
+    held = [index for index, level in enumerate(supply) if abs(level - DIP_LEVEL_V) <= DIP_SUPPLY_V]
+    if not held or any(abs(level - DIP_LEVEL_V) > DIP_SUPPLY_V for level in supply[held[0]:held[-1] + 1]):
+        raise ValueError(f"the supply does not sit at {DIP_LEVEL_V} V in one stretch")
+    if times[held[-1]] - times[held[0]] < DIP_HOLD_S * (1 - 1e-6):
+        raise ValueError(f"the supply sits at {DIP_LEVEL_V} V for {(times[held[-1]] - times[held[0]]) * 1e3:.4g} ms, "
+                         f"not {DIP_HOLD_S * 1e3:g} ms")
+    back = next((index for index in range(held[-1], len(supply)) if abs(supply[index] - vdd) <= DIP_SUPPLY_V), None)
+    if back is None:
+        raise ValueError("the supply never returns")
+    judged = times[back] + DIP_AFTER_S
+    if times[-1] < judged:
+        raise ValueError(f"the run ends {(judged - times[-1]) * 1e3:.4g} ms before out is judged")
+
+    # out at the judging time, interpolated, and every point after it
+    after = next(index for index, time in enumerate(times) if time >= judged)
+    share = (judged - times[after - 1]) / (times[after] - times[after - 1])
+    late = [outs[after - 1] + share * (outs[after] - outs[after - 1])] + outs[after:]
+
+    # recovery after the return, the whole rest of the run where never
+    settle = measure.settle_time(times[back:], outs[back:], out, DIP_BAND_V)
+    bias = measure.settle_time(times[back:], currents[back:], current, 0.05 * current)
+    return {
+        "dip_error_c": max(abs(value - out) for value in late) / measure.SLOPE_V_PER_K,
+        "dip_settle_ms": ((times[-1] if settle is None else settle) - times[back]) * 1e3,
+        "dip_bias_ms": ((times[-1] if bias is None else bias) - times[back]) * 1e3,
+        "dip_out_mv": outs[held[-1]] * 1e3,
+        "dip_bias_na": currents[held[-1]] * 1e9,
+    }
+
+
 def _reference_start(times, currents, current):
     """bias_ms of a supply ramp: when the reference current is within 5 % of
     a working-state operating point, or the whole run if it never gets there."""
@@ -229,7 +281,7 @@ def _check_sweep(values, expected, what):
 
 
 BENCHES = {"trim": trim, "supply": supply, "startup": startup, "sense": sense, "loop": loop, "wake": wake,
-           "acquire": acquire, "sleep": sleep}
+           "acquire": acquire, "sleep": sleep, "dip": dip}
 
 
 def main(argv, benches=BENCHES, module="tsense.post"):
