@@ -64,6 +64,8 @@ The comparator figures came from the schematic, in `benches/cmp.sp` through `sig
 |---|---|---|
 | One trim run took about 16 minutes in a full run that was stopped after 20 minutes; at that rate the 30 mismatch samples and three corners alone would have needed over an hour of the machine's eight cores. | signoff runs ngspice in its HSPICE compatibility mode, in which every dc sweep point runs a whole operating-point search from scratch (about 300 Newton iterations with gmin stepping here) instead of starting from the previous point. The same sweep without that mode took about 7 iterations a point. | The trim bench sweeps all 64 codes only at 35 °C, runs the search's six decisions as the logic does, and reads 0 to 70 °C only at the best, picked and reset codes; the supply bench sweeps the supply only at the best code and codes 0 and 63. The posts fail a run whose blocks miss a code that a figure needs, or whose decisions are not the six that the search tests. A trim run then took about 100 s with eight runs sharing the machine. |
 
+| The comparator bench's check of cmp with cal_en low could never fail. A copy of the deck with cal_en left high still read 0.34 mV. | out sat 0.15 mV below vref during that transient, where an enabled comparator holds cmp low as well. | out steps to 10 mV above vref before cal_en falls. The same copy with cal_en left high then reads 1.80 V and 76.5 nA, and the row cmp_idle_level can fail (schematic, `signoff sim signoff/tsense.toml cmp --corner tt --samples 0`). |
+
 The iteration counts came from `rusage totiter` on a copy of the trim deck at tt, run with and without signoff's ngspice start-up file.
 
 ## 7 Drawn core (ts_sense)
