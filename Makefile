@@ -97,6 +97,7 @@ layout:
 		|| { tail -20 ts_sense.log; exit 1; }
 	@test -s $(BUILD)/gds/ts_sense.gds || { tail -20 $(BUILD)/gds/ts_sense.log; exit 1; }
 	@cat $(BUILD)/gds/ts_sense_pockets.txt
+	@grep -E '^(pair|box|drc) ' $(BUILD)/gds/ts_sense_stress.txt
 
 # ------------------------------------------------------------------------------
 # Error budget against the runs that check it
