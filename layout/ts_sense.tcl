@@ -285,14 +285,19 @@ proc terminal {name net index {kind ""}} {
     }
 }
 
-# placed arrays, in the top cell: name x y orientation
+# Arrays as placed in the top cell (name x y orientation) for the report,
+# and each array's place in its parent cell.
 set placed {}
+set at [dict create]
+proc at {name} {return [dict get $::at $name]}
+proc put {name x y} {
+    place $name $x $y
+    dict set ::at $name [list $x $y]
+}
 proc transform {x y orient dx dy} {
     switch $orient {
         0   {return [list [expr {$x + $dx}] [expr {$y + $dy}]]}
         180 {return [list [expr {$x - $dx}] [expr {$y - $dy}]]}
-        h   {return [list [expr {$x - $dx}] [expr {$y + $dy}]]}
-        v   {return [list [expr {$x + $dx}] [expr {$y - $dy}]]}
     }
 }
 
@@ -308,15 +313,12 @@ proc riser {net x y1 level y} {
 
 # Lift a net of a placed array to metal4 at height y, from the point above
 # finger or column $index, moved along the bar or strap by dx.
-proc drop {name x0 y0 orient net index y {dx 0} {kind ""}} {
+proc drop {name net index y {dx 0} {kind ""}} {
+    lassign [at $name] x0 y0
     lassign [terminal $name $net $index $kind] ax ay level bar
-    lassign [transform $x0 $y0 $orient [expr {$ax + $dx}] $ay] x yt
-    if {$bar ne ""} {
-        lassign [transform $x0 $y0 $orient 0 $bar] - yb
-        vwire m1 $x $yb $yt 0.32
-    }
-    riser $net $x $yt $level $y
-    return $x
+    set x [expr {$x0 + $ax + $dx}]
+    if {$bar ne ""} {vwire m1 $x [expr {$y0 + $bar}] [expr {$y0 + $ay}] 0.32}
+    riser $net $x [expr {$y0 + $ay}] $level $y
 }
 
 # metal4 track of a net over every x that reached it
@@ -364,7 +366,6 @@ set row_top [expr {$pocket_half + $ring}]
 load core_row
 box values 0 0 0 0
 set reach [dict create]
-set row_place {}
 set pocket_list {}
 set x [expr {-$row_half + $ring}]
 foreach {pocket names} $plan {
@@ -372,8 +373,7 @@ foreach {pocket names} $plan {
     set x [expr {$x + $margin}]
     foreach name $names {
         set x [expr {$x + [dict get $arrays($name) xr]}]
-        place $name $x 0
-        dict set row_place $name $x
+        put $name $x 0
         set x [expr {$x + [dict get $arrays($name) xr]}]
     }
     set x [expr {$x + $margin}]
@@ -408,7 +408,7 @@ foreach {name net index} {
         core_b2 g2 10  core_b2 n2 12
         core_a3 g3 5   core_a3 ptat 8
         core_b3 g3 6   core_b3 ptat 3} {
-    drop $name [dict get $row_place $name] 0 0 $net $index [dict get $trunks $net]
+    drop $name $net $index [dict get $trunks $net]
 }
 dict for {net y} $trunks {
     set xs [lsort -real [concat [dict get $reach $net] -2.0 2.0]]
@@ -475,8 +475,7 @@ proc capacitor {name size} {
     set shapes [shapes $name]
     lassign [lindex [dict get $shapes mimcapcontact] 0] x1 y1 x2 y2
     lassign [lindex [dict get $shapes via3] 0] v1 - v2
-    return [dict create top [expr {($x1 + $x2) / 2.0}] pad [expr {($v1 + $v2) / 2.0}] \
-        half [expr {($y2 - $y1) / 2.0 + 0.35}]]
+    return [dict create top [expr {($x1 + $x2) / 2.0}] pad [expr {($v1 + $v2) / 2.0}]]
 }
 
 set pitch 0.83
@@ -501,17 +500,20 @@ set cs [capacitor bias_cs 10]
 load ts_sense
 box values 0 0 0 0
 set reach [dict create]
-set band_half [expr {$segment / 2.0 + 0.56}]
+set band_half [expr {ceil(($segment / 2.0 + 0.56) * 200) / 200.0}]
 set row_y [expr {$band_half + $row_top}]
 place core_row 0 $row_y
 place core_row 0 [expr {-$row_y}] 180
-foreach {name x} $row_place {
-    lappend placed [list $name $x $row_y 0] [list $name [expr {-$x}] [expr {-$row_y}] 180]
+foreach {pocket names} $plan {
+    foreach name $names {
+        lassign [at $name] x
+        lappend placed [list $name $x $row_y 0] [list $name [expr {-$x}] [expr {-$row_y}] 180]
+    }
 }
 
 # A1 with its gate centres on the cell's centre
 set a1_y [expr {-[dict get $arrays(core_a1) yc]}]
-place core_a1 0 $a1_y
+put core_a1 0 $a1_y
 lappend placed [list core_a1 0 $a1_y 0]
 
 # metal3 verticals join the two rows' trunks through the band
@@ -549,19 +551,15 @@ foreach name {bias_mw bias_mws bias_mpu bias_mep bias_mks bias_mk} {
     lappend layout $name [expr {$x + [width $name] / 2.0}] 0
     set x [expr {$x + [width $name]}]
 }
-set switch_end $x
 set x [expr {$x + 0.7}]
 foreach name {bias_md bias_men} {
     lappend layout $name [expr {$x + [width $name] / 2.0}] 0
     set x [expr {$x + [width $name] + 0.6}]
 }
-set at [dict create]
 foreach {name x y} $layout {
-    place $name $x $y
+    put $name $x $y
     lappend placed [list $name $x $y 0]
-    dict set at $name [list $x $y]
 }
-proc at {name} {return [dict get $::at $name]}
 
 # R1 and its dummy stripes
 set r_x [expr {$r_right - ($segments + 1) / 2.0 * $pitch - 0.175}]
@@ -584,27 +582,35 @@ place bias_cx $cap_x $cx_y h
 # Band wiring
 # ------------------------------------------------------------------------------
 
-# guard rings of neighbouring groups joined on li
-proc bridge {x y1 y2} {rect li [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] $y2}
+# guard rings of the NMOS tiers, and of MD and MEN, joined on li
 lassign [at bias_m3] - y
-bridge 45.0 [expr {$y - [dict get $arrays(bias_m3) yr]}] [dict get $arrays(bias_m1) yr]
-bridge 60.0 [expr {$y - [dict get $arrays(bias_m3) yr]}] [dict get $arrays(bias_m1) yr]
+foreach x [list [expr {$nmos_x + 3.0}] [expr {$nmos_x + 18.0}]] {
+    rect li [expr {$x - 0.3}] [dict get $arrays(bias_m1) yr] [expr {$x + 0.3}] \
+        [expr {$y - [dict get $arrays(bias_m3) yr]}]
+}
 set x [expr {[lindex [at bias_md] 0] + [dict get $arrays(bias_md) xr]}]
 rect li $x -0.3 [expr {$x + 0.6}] 0.3
 
-# metal4 tracks, top of the band to bottom
-set tracks [dict create g1 10.0 g2 9.3 g3 8.6 vbp 7.9 en 7.2 x $cx_y g 2.88 s $cs_y \
-    enb -8.6 r -9.3 vss -10.0]
+# metal4 tracks: five under the top of the band, x and s on the capacitors,
+# g between the NMOS tiers, and three over R1's contacts at the bottom
+set tracks [dict create x $cx_y s $cs_y]
+foreach net {g1 g2 g3 vbp en} step {0 1 2 3 4} {
+    dict set tracks $net [expr {$band_half - 0.54 - 0.7 * $step}]
+}
+lassign [at bias_m3] - y
+dict set tracks g [expr {($y - [dict get $arrays(bias_m3) yr] + [dict get $arrays(bias_m1) yr]) / 2.0}]
+set y_end [lindex $r_ends 0 1]
+foreach net {enb r vss} dy {0.3 -0.4 -1.1} {dict set tracks $net [expr {$y_end + $dy}]}
 proc to {net} {return [dict get $::tracks $net]}
 
 # the PMOS units: drains to the core, one riser through the three vbp bars
-set f0 [lindex [dict get $arrays(bias_pu1) fingers] 0]
 foreach name {bias_pu1 bias_pu2 bias_pu3} net {g1 g2 g3} dx {-1.2 -0.2 0.8} {
-    drop $name {*}[at $name] 0 $net 0 [to $net] $dx
+    drop $name $net 0 [to $net] $dx
 }
-dict lappend reach g1 [dict get $verticals g1]
-dict lappend reach g2 [dict get $verticals g2]
-dict lappend reach g3 [dict get $verticals g3]
+foreach net {g1 g2 g3} {
+    stack [dict get $verticals $net] [to $net] 3 4
+    dict lappend reach $net [dict get $verticals $net]
+}
 foreach name {bias_pu1 bias_pu2 bias_pu3} {
     lassign [at $name] x0 y0
     lassign [terminal $name vbp 1] - y
@@ -612,43 +618,44 @@ foreach name {bias_pu1 bias_pu2 bias_pu3} {
 }
 lassign [at bias_pu3] x0 y0
 riser vbp $x0 [expr {$y0 + $y}] 3 [to vbp]
-drop bias_pu1 {*}[at bias_pu1] 0 x 3 [to x]
-drop bias_pu3 {*}[at bias_pu3] 0 s 3 [to s]
+drop bias_pu1 x 3 [to x]
+drop bias_pu3 s 3 [to s]
 
 # NMOS strips; y runs straight from M3's strap down to M1's
-drop bias_m3 {*}[at bias_m3] 0 x 1 [to x]
-drop bias_m4 {*}[at bias_m4] 0 vbp 0 [to vbp]
-drop bias_m4 {*}[at bias_m4] 0 x 1 [to x]
-drop bias_m4 {*}[at bias_m4] 0 g 2 [to g]
+drop bias_m3 x 1 [to x]
+drop bias_m4 vbp 0 [to vbp]
+drop bias_m4 x 1 [to x]
+drop bias_m4 g 2 [to g]
 foreach name {bias_m2a bias_m2c} {
-    drop $name {*}[at $name] 0 g 0 [to g]
-    drop $name {*}[at $name] 0 r 3 [to r]
+    drop $name g 0 [to g]
+    drop $name r 3 [to r]
 }
-drop bias_m1 {*}[at bias_m1] 0 g 2 [to g]
+drop bias_m1 g 2 [to g]
 lassign [at bias_m3] x0 y0
 lassign [terminal bias_m3 y 3 strap] - y3
-lassign [at bias_m1] - y1
+lassign [at bias_m1] x1 y1
 lassign [terminal bias_m1 y 0 strap] - y
-set x 52.2
+set x [expr {($x0 + [lindex [dict get $arrays(bias_m3) columns_x] 2] + $x1 \
+    + [lindex [dict get $arrays(bias_m1) columns_x] 2]) / 2.0}]
 stack $x [expr {$y0 + $y3}] 2 3
 stack $x [expr {$y1 + $y}] 2 3
 vwire m3 $x [expr {$y1 + $y}] [expr {$y0 + $y3}] 0.34
 
 # switches, the start-up kick and the discharge devices
-drop bias_mws {*}[at bias_mws] 0 en  0 [to en]
-drop bias_mpu {*}[at bias_mpu] 0 en  0 [to en] -0.15
-drop bias_mpu {*}[at bias_mpu] 0 vbp 1 [to vbp]
-drop bias_mep {*}[at bias_mep] 0 en  0 [to en]
-drop bias_mep {*}[at bias_mep] 0 enb 1 [to enb]
-drop bias_mks {*}[at bias_mks] 0 enb 0 [to enb]
-drop bias_mk  {*}[at bias_mk]  0 x   1 [to x]
-drop bias_mk  {*}[at bias_mk]  0 s   0 [to s]
-drop bias_md  {*}[at bias_md]  0 enb 0 [to enb]
-drop bias_md  {*}[at bias_md]  0 g   1 [to g]
-drop bias_md  {*}[at bias_md]  0 x   3 [to x]
-drop bias_md  {*}[at bias_md]  0 s   5 [to s]
-drop bias_men {*}[at bias_men] 0 en  0 [to en]
-drop bias_men {*}[at bias_men] 0 enb 1 [to enb]
+drop bias_mws en  0 [to en]
+drop bias_mpu en  0 [to en] -0.15
+drop bias_mpu vbp 1 [to vbp]
+drop bias_mep en  0 [to en]
+drop bias_mep enb 1 [to enb]
+drop bias_mks enb 0 [to enb]
+drop bias_mk x   1 [to x]
+drop bias_mk s   0 [to s]
+drop bias_md enb 0 [to enb]
+drop bias_md g   1 [to g]
+drop bias_md x   3 [to x]
+drop bias_md s   5 [to s]
+drop bias_men en  0 [to en]
+drop bias_men enb 1 [to enb]
 
 # k from MKS to MK, wb from MWS to MW, on metal2
 proc jumper {a ia b ib} {
@@ -679,11 +686,11 @@ pad m4 $wb_x $wb_pin 0.38 0.7
 # R1: r at its end beside A1, vss at the far end joined to the dummy
 # stripes. Contacts on a stripe's own contact head fail Magic's check of
 # contacts overlapping between cells, so li is led past the head first.
-lassign [lindex $r_ends 0] x_far y_end
+lassign [lindex $r_ends 0] x_far
 lassign [lindex $r_ends 1] x_near
 set x_far [expr {$r_x + $x_far}]
 set x_near [expr {$r_x + $x_near}]
-set y_end [expr {min($y_end, [to r])}]
+set y_end [to r]
 stack $x_near [to r] 0 4
 pad m3 $x_near [to r] 0.38 0.7
 dict lappend reach r $x_near
@@ -715,12 +722,12 @@ stack $x_left $y_end 1 3
 vwire m3 $x_left $y_end $cx_y 0.34
 
 # vss: the NMOS and A1 rings, and a riser down to the strap
-drop core_a1 0 $a1_y 0 vss 5 [to vss]
+drop core_a1 vss 5 [to vss]
 lassign [at bias_m1] x0 y0
 riser vss [expr {$x0 + 2.2}] [expr {$y0 - [dict get $arrays(bias_m1) yr]}] 0 [to vss]
 lassign [at bias_md] x0 y0
 riser vss [expr {$x0 - 2.9}] [expr {$y0 - [dict get $arrays(bias_md) yr]}] 0 [to vss]
-set vss_x 40.0
+set vss_x [expr {[lindex [at bias_pu3] 0] + 8.4}]
 dict lappend reach vss $vss_x
 
 set spans [dict create]
@@ -736,16 +743,13 @@ set strap_y [expr {$row_y + $pocket_half + $ring / 2.0}]
 hwire m4 $strap_y [expr {-$row_half}] $row_half 1.2
 hwire m4 [expr {-$strap_y}] [expr {-$row_half}] $row_half 1.2
 lassign [at bias_pu1] x0 y0
-set y [expr {$y0 + [dict get $arrays(bias_pu1) yr]}]
-stack 30.0 $y 0 3
-vwire m3 30.0 $y $strap_y 0.34
-stack 30.0 $strap_y 3 4
-lassign [at bias_mpu] x0 y0
-set x [expr {$x0 - [dict get $arrays(bias_mpu) xr]}]
-set y [expr {$y0 + [dict get $arrays(bias_mpu) yr]}]
-stack $x $y 0 3
-vwire m3 $x $y $strap_y 0.34
-stack $x $strap_y 3 4
+lassign [at bias_mpu] x1 y1
+foreach x [list [expr {$x0 - 1.6}] [expr {$x1 - [dict get $arrays(bias_mpu) xr]}]] \
+        y [list [expr {$y0 + [dict get $arrays(bias_pu1) yr]}] [expr {$y1 + [dict get $arrays(bias_mpu) yr]}]] {
+    stack $x $y 0 3
+    vwire m3 $x $y $strap_y 0.34
+    stack $x $strap_y 3 4
+}
 foreach x [list $x_left $vss_x] y [list $y_end [to vss]] {
     vwire m3 $x [expr {-$strap_y}] $y 0.34
     stack $x [expr {-$strap_y}] 3 4
@@ -783,9 +787,9 @@ foreach net {vbp en} {
 # Reports
 # ------------------------------------------------------------------------------
 
-# the cell's boundary, 1 um outside every shape
-set half_x [expr {$row_half + 1.0}]
-set half_y [expr {$row_y + $row_top + 1.0}]
+# the cell's boundary, 1 um outside every shape, on the grid
+set half_x [expr {ceil(($row_half + 1.0) * 200 - 1e-6) / 200.0}]
+set half_y [expr {ceil(($row_y + $row_top + 1.0) * 200 - 1e-6) / 200.0}]
 property FIXED_BBOX "[u -$half_x] [u -$half_y] [u $half_x] [u $half_y]"
 
 # pockets of both rows, as ts_pockets takes them
@@ -803,17 +807,11 @@ foreach row {upper lower} {
 }
 close $report
 
-select top cell
-drc style drc(full)
-drc check
-drc catchup
-set errors [drc list count total]
-
 # Every finger of every placed array, then each device over its real fingers,
 # the pairs, the box and the DRC count. SA is taken on the left in the top
 # cell, so it swaps with SB in a turned array.
+proc zero {value} {return [expr {abs($value) < 5e-4 ? 0.0 : $value}]}
 proc stress {file placed box errors} {
-    proc zero {value} {return [expr {abs($value) < 5e-4 ? 0.0 : $value}]}
     set lines {
         "# finger CELL INDEX DEVICE MODEL W L SA SB X Y"
         "# device DEVICE MODEL W L FINGERS MEAN X Y"
@@ -873,11 +871,12 @@ proc stress {file placed box errors} {
     close $report
 }
 
-stress ${base}_stress.txt $placed [list -$half_x -$half_y $half_x $half_y] $errors
-
-# ------------------------------------------------------------------------------
-# Output
-# ------------------------------------------------------------------------------
-
+# GDS first: after a check in Magic's full DRC style, its GDS output drops
+# the resistor implant
 gds write $out
+select top cell
+drc style drc(full)
+drc check
+drc catchup
+stress ${base}_stress.txt $placed [list -$half_x -$half_y $half_x $half_y] [drc list count total]
 quit -noprompt

@@ -6,7 +6,7 @@
 * junction of each pocket into its deep n-well (at wb) is placed here, beside
 * ts_sense and outside the drawn cell. Areas in um2, perimeters in um.
 * The figures are those that the layout script prints (make layout), the same
-* on both sides of the row.
+* in the upper row and in the lower row, which is the upper turned 180 degrees.
 
 * The kit's subcircuit sky130_fd_pr__model__parasitic__diode_pw2dn carries a
 * series resistance of 0.9 nohm um2, which leaves microamps of rounding error
@@ -18,10 +18,10 @@
 .param sky130_fd_pr__model__parasitic__diode_pw2dn__pjunction_mult = {sw_func_pw_dnw_cj}
 
 .subckt ts_pockets wb n1 n2 ptat
-dleft_n1     n1    wb   sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor  area=387.41  pj=133.36
-dright_n1    n1    wb   sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor  area=387.41  pj=133.36
-dleft_n2     n2    wb   sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor  area=289.35  pj=102.86
-dright_n2    n2    wb   sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor  area=289.35  pj=102.86
-dleft_ptat   ptat  wb   sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor  area=219.91  pj=81.26
-dright_ptat  ptat  wb   sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor  area=219.91  pj=81.26
+dupper_n1    n1    wb   sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor  area=467.39  pj=171.24
+dlower_n1    n1    wb   sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor  area=467.39  pj=171.24
+dupper_n2    n2    wb   sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor  area=386.88  pj=143.76
+dlower_n2    n2    wb   sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor  area=386.88  pj=143.76
+dupper_ptat  ptat  wb   sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor  area=224.91  pj=88.48
+dlower_ptat  ptat  wb   sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor  area=224.91  pj=88.48
 .ends ts_pockets

@@ -73,9 +73,9 @@ NFET_JUNCTION = (2.75e-3, 6e-10, 1.2928, 2.0, 303.15)
 PFET_JUNCTION = (2.1483e-5, 8.04e-10, 1.3632, 5.2, 303.15)
 
 # p-well to deep n-well pockets: 1.6 pA per 500 um2 at ff, 70 C, 2.0 V, and
-# the areas (um2) of both halves of each pocket in ts_pockets
+# the areas (um2) of each pocket in both rows, as in ts_pockets
 POCKET_A_PER_UM2_70C = 1.6e-12 / 500
-POCKETS_UM2 = {"n1": 2 * 387.41, "n2": 2 * 289.35, "ptat": 2 * 219.91}
+POCKETS_UM2 = {"n1": 2 * 467.39, "n2": 2 * 386.88, "ptat": 2 * 224.91}
 
 # drain junctions (AD um2, PD um, W um) from the schematics
 CORE_DRAINS = {
