@@ -572,7 +572,7 @@ foreach side {-1 1} {
 }
 
 # capacitors at the left end, stacked, their bottom plates' pads outward
-set cap_x [expr {$r_left + 8.0}]
+set cap_x [expr {[lindex $r_dummies 0] + 7.33}]
 set cs_y [expr {-$band_half + 5.5}]
 set cx_y [expr {$cs_y + 10.1}]
 place bias_cs $cap_x $cs_y h
