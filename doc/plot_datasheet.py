@@ -268,8 +268,12 @@ def main():
     parser.add_argument("--model", type=Path, default=ROOT / "build/model/mismatch.txt")
     parser.add_argument("--sense-run", type=Path, default=ROOT / "build/signoff/ts_sense")
     parser.add_argument("--gds", type=Path, default=ROOT / "build/gds/ts_sense.gds")
+    parser.add_argument("--layout-only", action="store_true", help="redraw only the layout picture")
     arguments = parser.parse_args()
 
+    if arguments.layout_only:
+        plot_layout(arguments.gds)
+        return 0
     print_figures(arguments.run)
     print_area(arguments.sense_run)
     plot_error(arguments.run)

@@ -10,7 +10,8 @@
 set out [lindex $argv end]
 if {![string match *.gds $out]} {set out build/gds/ts_sense.gds}
 set base [file rootname $out]
-file mkdir [file dirname $out] cells
+set cells [file normalize [file join [file dirname $out] cells]]
+file mkdir $cells
 drc off
 
 proc u {value} {return [expr {round($value * 200.0)}]}
@@ -77,7 +78,7 @@ proc shapes {name} {
     set scale 0.01
     set layer ""
     set result [dict create]
-    set file [open cells/$name.mag]
+    set file [open $::cells/$name.mag]
     foreach line [split [read $file] \n] {
         switch -glob -- $line {
             "magscale *" {set scale [expr {0.01 * [lindex $line 1] / [lindex $line 2]}]}
@@ -115,7 +116,7 @@ proc generate {name kind w l nf {overlap 1}} {
         dict set parameters $key $value
     }
     sky130::${device}_draw $parameters
-    cellname filepath $name cells
+    cellname filepath $name $::cells
     save
 
     set shapes [shapes $name]
@@ -445,8 +446,9 @@ array bias_mk  p 0.42 1   vdd {s}   {k x}     xbias.MK  0
 array bias_men n 0.42 0.5 vss {en}  {vss enb} xbias.MEN 0
 array bias_md  n 0.42 1   vss {enb enb enb} {vss g vss x vss s} {xbias.MGD xbias.MXD xbias.MSD} 0
 
-# R1 as one serpentine with a dummy stripe each side; the bends add about
-# 0.08 um each to the extracted length
+# R1 as one serpentine with a dummy stripe each side. Each bend adds about
+# 0.08 um to the extracted length. The segment is kept to whole 10 nm, since
+# the generator centres it and an odd 5 nm half extracted 0.4 % long.
 proc resistor {name segments length} {
     load $name
     box values 0 0 0 0
@@ -455,7 +457,7 @@ proc resistor {name segments length} {
         dict set parameters $key $value
     }
     sky130::sky130_fd_pr__res_high_po_0p35_draw $parameters
-    cellname filepath $name cells
+    cellname filepath $name $::cells
     save
     return [lmap r [dict get [shapes $name] xpolycontact] {
         list [expr {([lindex $r 0] + [lindex $r 2]) / 2.0}] [expr {([lindex $r 1] + [lindex $r 3]) / 2.0}]
@@ -470,7 +472,7 @@ proc capacitor {name size} {
     set parameters [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
     foreach {key value} [list w $size l $size] {dict set parameters $key $value}
     sky130::sky130_fd_pr__cap_mim_m3_1_draw $parameters
-    cellname filepath $name cells
+    cellname filepath $name $::cells
     save
     set shapes [shapes $name]
     lassign [lindex [dict get $shapes mimcapcontact] 0] x1 y1 x2 y2
@@ -484,7 +486,7 @@ set r_left  [expr {-$row_half + 0.6}]
 set r_right [expr {-[dict get $arrays(core_a1) xr] - 0.6}]
 set segments [expr {int(floor(($r_right - $r_left - 0.35) / $pitch)) - 1}]
 set segments [expr {$segments - $segments % 2}]
-set segment [expr {round(($r_length - 0.08 * ($segments - 1)) / $segments * 200) / 200.0}]
+set segment [expr {round(($r_length - 0.08 * ($segments - 1)) / $segments * 100) / 100.0}]
 set r_ends [resistor bias_r $segments $segment]
 set r_dummy_ends [resistor bias_rdummy 1 [expr {$segment - 4.16}]]
 set cx [capacitor bias_cx 7]
