@@ -532,7 +532,7 @@ stack [dict get $verticals n1] [expr {$a1_y + $y}] 2 3
 
 # Reference arrays. The PMOS units are stacked beside A1 and the switches
 # lie in a row, each n-well 4.5 um clear of the deep n-wells; the NMOS
-# strips sit between them in two tiers.
+# strips sit between them in two tiers, MD and MEN at the far end.
 proc width {name} {return [expr {2 * [dict get $::arrays($name) xr]}]}
 proc height {name} {return [expr {2 * [dict get $::arrays($name) yr]}]}
 set layout {}
