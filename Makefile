@@ -105,6 +105,7 @@ layout: netlists
 		|| { tail -20 ts_sense.log; exit 1; }
 	@test -s $(BUILD)/gds/ts_sense.gds || { tail -20 $(BUILD)/gds/ts_sense.log; exit 1; }
 	@cat $(BUILD)/gds/ts_sense_pockets.txt
+	@grep -E '^(pair|box|drc) ' $(STRESS_REPORT)
 	@rm -f $(STRESS_NETLIST)
 	@signoff extract -D stress_netlist= --out $(BUILD)/signoff/ts_sense.magic --to $(BUILD)/magic \
 		signoff/ts_sense.toml ts_sense >$(BUILD)/gds/extract.log 2>&1 \
