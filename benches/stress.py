@@ -16,16 +16,19 @@ from tsense import cosim, measure, stress  # noqa: E402
 # Best code at 35 C, then ptat there
 # ------------------------------------------------------------------------------
 
-# out rises with the code, so the search keeps a bit while out stays below
-# vref, and the best code is the last code below vref or the next one up
-SEARCH = f"""
+# the whole circuit at 35 C with the host still, saving out and ptat
+HEAD = f"""
 {cosim.STILL_HOST}
 cload out 0 1p
 xdut vdd 0 en trim5 trim4 trim3 trim2 trim1 trim0 cal_en out vref cmp ts_top
 .control
 set num_threads=1
 save v(out) v(xdut.ptat)
-set picked = 0
+"""
+
+# out rises with the code, so the search keeps a bit while out stays below
+# vref, and the best code is the last code below vref or the next one up
+SEARCH = HEAD + f"""set picked = 0
 foreach bit 32 16 8 4 2 1
   let try = $picked + $bit
   set try = "$&try"
@@ -60,14 +63,7 @@ echo "ptat_v = $&v(xdut.ptat)"
 
 
 def ptat_deck(code):
-    return f"""
-{cosim.STILL_HOST}
-cload out 0 1p
-xdut vdd 0 en trim5 trim4 trim3 trim2 trim1 trim0 cal_en out vref cmp ts_top
-.control
-set num_threads=1
-save v(out) v(xdut.ptat)
-alter vcode dc = {code}
+    return HEAD + f"""alter vcode dc = {code}
 op
 echo "ptat_v = $&v(xdut.ptat)"
 .endc
