@@ -143,6 +143,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists logic layout model
+	@$(PYTHON) -m tsense.cosim icarus
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo; echo "signoff/pending:"; sed 's/^/  /' signoff/pending; exit $$status
 

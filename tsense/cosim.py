@@ -3,7 +3,10 @@
 # ==============================================================================
 
 import os
+import re
+import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 from . import measure
@@ -85,9 +88,52 @@ def steps(changes, vdd):
 # ts_cal
 # ------------------------------------------------------------------------------
 
+# ngspice's ivlng runs a .vvp in the Icarus runtime (libvvp.so) that lies
+# beside it, and refuses one compiled by an Icarus of another version, so
+# ts_cal is compiled by the first iverilog on PATH whose version matches.
+VERSION = re.compile(rb"(\d+\.\d+) \((?:stable|devel)\)")
+
+
+def runtime_version(library=None):
+    """Version of the Icarus runtime that ngspice's d_cosim loads."""
+    if library is None:
+        ngspice = shutil.which("ngspice")
+        if not ngspice:
+            raise RuntimeError("ngspice is not on PATH")
+        library = Path(ngspice).resolve().parent.parent / "lib" / "ngspice" / "libvvp.so"
+    if not Path(library).is_file():
+        raise RuntimeError(f"no Icarus runtime for d_cosim at {library}")
+    found = set(VERSION.findall(Path(library).read_bytes()))
+    if len(found) != 1:
+        raise RuntimeError(f"{len(found)} Icarus versions named in {library}")
+    return found.pop().decode()
+
+
+def compiler_version(iverilog):
+    """Version that an iverilog prints with -V, or None if it prints none."""
+    done = subprocess.run([iverilog, "-V"], capture_output=True, text=True)
+    found = re.match(r"Icarus Verilog version (\d+\.\d+)", done.stdout)
+    return found.group(1) if found else None
+
+
+def icarus():
+    """The first iverilog on PATH that matches ngspice's Icarus runtime."""
+    runtime = runtime_version()
+    seen = []
+    for folder in os.environ.get("PATH", "").split(os.pathsep):
+        candidate = Path(folder or ".") / "iverilog"
+        if not (candidate.is_file() and os.access(candidate, os.X_OK)) or candidate.resolve() in seen:
+            continue
+        seen.append(candidate.resolve())
+        if compiler_version(candidate) == runtime:
+            return candidate
+    raise RuntimeError(f"no iverilog on PATH matches ngspice's Icarus runtime {runtime} "
+                       f"(found {', '.join(str(path) for path in seen) or 'none'})")
+
+
 def compile_logic(folder):
     """ts_cal.vvp in folder, from rtl/ts_cal.sv, for d_cosim."""
-    done = subprocess.run(["iverilog", "-g2012", "-o", str(folder / "ts_cal.vvp"), str(ROOT / "rtl/ts_cal.sv")],
+    done = subprocess.run([str(icarus()), "-g2012", "-o", str(folder / "ts_cal.vvp"), str(ROOT / "rtl/ts_cal.sv")],
                           capture_output=True, text=True)
     if done.returncode:
         raise RuntimeError(f"iverilog failed: {done.stderr.strip()[:300]}")
@@ -125,3 +171,13 @@ xbufen en_a  0 0 vdig vdig en     sky130_fd_sc_hd__buf_2
 
 xdut vdd 0 en trim5 trim4 trim3 trim2 trim1 trim0 cal_en out vref cmp ts_top
 """
+
+
+# python3 -m tsense.cosim icarus: the Icarus that the co-simulated benches use
+if __name__ == "__main__":
+    if sys.argv[1:] != ["icarus"]:
+        sys.exit("usage: python3 -m tsense.cosim icarus")
+    try:
+        print(f"icarus: {icarus()} matches ngspice's runtime {runtime_version()}")
+    except (RuntimeError, OSError) as error:
+        sys.exit(f"icarus: {error}")
