@@ -63,9 +63,7 @@ The comparator figures came from the schematic, in `benches/cmp.sp` through `sig
 | Failure | Cause | Fix |
 |---|---|---|
 | One trim run took about 16 minutes in a full run that was stopped after 20 minutes; at that rate the 30 mismatch samples and three corners alone would have needed over an hour of the machine's eight cores. | signoff runs ngspice in its HSPICE compatibility mode, in which every dc sweep point runs a whole operating-point search from scratch (about 300 Newton iterations with gmin stepping here) instead of starting from the previous point. The same sweep without that mode took about 7 iterations a point. | The trim bench sweeps all 64 codes only at 35 °C, runs the search's six decisions as the logic does, and reads 0 to 70 °C only at the best, picked and reset codes; the supply bench sweeps the supply only at the best code and codes 0 and 63. The posts fail a run whose blocks miss a code that a figure needs, or whose decisions are not the six that the search tests. A trim run then took about 100 s with eight runs sharing the machine. |
-
 | The comparator bench's check of cmp with cal_en low could never fail. A copy of the deck with cal_en left high still read 0.34 mV. | out sat 0.15 mV below vref during that transient, where an enabled comparator holds cmp low as well. | out steps to 10 mV above vref before cal_en falls. The same copy with cal_en left high then reads 1.80 V and 76.5 nA, and the row cmp_idle_level can fail (schematic, `signoff sim signoff/tsense.toml cmp --corner tt --samples 0`). |
-
 | In a fresh clone with /usr/bin ahead of /usr/local/bin on PATH, every co-simulated bench (calibrate, restore and duty) stopped with "VVP input file 12.0 can not be run with run time version 13.0", and the faults that fail calibrate's and restore's rows could catch nothing (.ci/run on 2026-12-25, SIGNOFF FAIL on tsense). | The machine holds the distribution's Icarus 12.0 in /usr/bin and Icarus 13.0 in /usr/local/bin, and ngspice's d_cosim runs every .vvp in the 13.0 runtime beside it. The benches compiled ts_cal with the first iverilog on PATH. | ts_cal is compiled by the first iverilog on PATH whose version matches the runtime that ngspice loads (tsense/cosim.py), and `make signoff` names that compiler before the first bench, or stops with one line when none matches. restore then held codes 40, 8 and 56 with /usr/bin first (`signoff sim signoff/tsense.toml restore --corner tt --samples 0`, error_c 0.0017 °C). |
 
 The iteration counts came from `rusage totiter` on a copy of the trim deck at tt, run with and without signoff's ngspice start-up file.
