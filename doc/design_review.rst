@@ -15,7 +15,8 @@ was drawn (findings L1 to L5). The first release was then reviewed as landed
 (W1 to W5). Each finding below was shown by a worked case, and the plan was
 changed to remove it. The last column names the test or run that shows the
 fix in this project, or the part of release 2 that the fix still waits on. Runs named there are ``signoff`` benches of ``signoff/tsense.toml``
-unless stated otherwise.
+unless stated otherwise. "The final run" is ``make test`` as ``.ci/run`` ran
+it in a fresh clone on 2026-12-25 (signoff 1.6c).
 
 .. list-table::
    :header-rows: 1
@@ -187,8 +188,12 @@ unless stated otherwise.
      - high
      - Continuous diffusion with shared dummies, equal stress means of A and
        B, and the stress simulated through an annotated extraction.
-     - Waits on the redraw of ts_sense against diffusion stress (row
-       ``stress_shift``, and every row on the annotated extraction).
+     - Row ``stress_shift`` at tt (0.753 mV against 2.0 mV in the final
+       run), every row of ``signoff/tsense.toml`` on the extraction annotated
+       with SA and SB at every corner, and the planted fault ``fault_stress``
+       (A3 back on its own islands, 11.35 mV), which must fail
+       ``stress_shift``. The trimmed error before and after the redraw is in
+       the design notes, section 7.1.
    * - D2
      - ts_sense cannot be integrated as drawn: vss lies under another net's
        metal4, every pin is below metal4's minimum width, there are no
@@ -196,14 +201,21 @@ unless stated otherwise.
      - medium
      - Two rows, metal4 straps on the long edges, pins covering their
        straps, 1 µm margin.
-     - Waits on the redraw of ts_sense (its DRC, LVS and ``sense_area``).
+     - DRC, LVS and ``sense_area`` of ``signoff run signoff/ts_sense.toml``
+       (7,744 µm² against 8,000 µm² in the final run), on a cell with
+       metal4 straps on both long edges, full-width pins and a 1 µm
+       margin.
    * - D3
      - The layout script recomputes terminals from the generator's offsets
        and never reads its own DRC count.
      - low
      - Terminals read from the generated cells, and a nonzero DRC count
        fails the layout check.
-     - Waits on the redraw of ts_sense (``make check-layout``).
+     - ``make check-layout``, which ``make test`` runs: it fails on a
+       nonzero DRC count, a pair's means apart by more than 0.05 µm⁻¹ or a
+       centroid off the centre by more than 5 nm, and on a report or
+       netlist that is missing. The layout script reads every terminal from
+       the generated cells.
    * - D4
      - The cmp, dac, headroom and leak benches run, but no row reads them,
        so the thinnest margins are unguarded.
@@ -292,14 +304,15 @@ unless stated otherwise.
      - medium
      - A and B means within 0.05 µm⁻¹, printed by the layout script, with
        about four dummies a side on A1 to A3.
-     - Waits on the redraw of ts_sense (row ``stress_shift``).
+     - ``make check-layout`` (pairs at −0.0006, +0.0118 and
+       +0.0118 µm⁻¹), and row ``stress_shift``.
    * - P3
      - Folding the row about A1 puts both halves of each device at the same
        x, so B1's centroid lands 42.5 µm from A1's.
      - medium
      - Two rows point-symmetric about the cell's centre, A1 at the centre.
-     - Waits on the redraw of ts_sense (printed centroids and
-       ``sense_area``).
+     - ``make check-layout`` (every pair's centroid on the cell's centre)
+       and ``sense_area``.
    * - P4
      - A rounded mean of the two searches does not cancel: with an offset of
        +0.27 mV and an LSB of 0.6 mV the searches end on n + 1 and n, and the
@@ -333,7 +346,11 @@ unless stated otherwise.
      - high
      - The script writes its checks to a report that ``make check-layout``
        judges, and ``make layout`` always writes the GDS and netlist.
-     - Waits on the redraw of ts_sense (``fault_stress``).
+     - The planted fault ``fault_stress``, whose copy builds with
+       ``make netlists layout`` and fails ``stress_shift`` in the final
+       run, while the layout check
+       (``python3 -m tsense.stress check``) on a patched copy failed on
+       pair 3 (+1.2215 µm⁻¹).
    * - W3
      - A mend of the supply coupling drawn only in the schematic fails LVS,
        and one made only in ts_pockets would seem to work with nothing

@@ -80,7 +80,22 @@ The iteration counts came from `rusage totiter` on a copy of the trim deck at tt
 | Slivers at the PMOS gate bars in DRC. | The generator snaps a pfet's diffusion centre to the 5 nm grid (−0.18 rather than −0.1775 µm). | The layout script rounds the same way. |
 | A start-up fault that patched only the schematic no longer failed bias_startup. | Every bench now simulates ts_sense from its extracted layout. | The planted fault also drops MK's drain lead in the layout script, and its build is `make netlists layout`. With it the startup bench gave 3.01 ms after the 10 µs ramp and the whole 13 ms run after the 10 ms ramp at ss_cold, against 0.126 ms and 0 clean (extracted, `signoff sim signoff/tsense.toml startup --corner ss_cold` in a patched copy). |
 
-The drawn ts_sense passed KLayout's and Magic's DRC, LVS and extraction in `signoff run signoff/ts_sense.toml`, with a bounding box of 6,846 µm². Its pockets are 387.41 µm² (n1), 289.35 µm² (n2) and 219.91 µm² (ptat) a side, as `make layout` prints them.
+The first drawing passed KLayout's and Magic's DRC, LVS and extraction in `signoff run signoff/ts_sense.toml`, with a bounding box of 6,846 µm² and pockets of 387.41 µm² (n1), 289.35 µm² (n2) and 219.91 µm² (ptat) a side. It was redrawn against diffusion stress, below.
+
+### 7.1 Redraw against diffusion stress
+
+"The final run" below is `make test` as .ci/run ran it in a fresh clone on 2026-12-25 (signoff 1.6c), with ts_sense extracted with its SA and SB and the other blocks from their schematics.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The first drawing's trimmed error was 1.89 °C at tt (best code 8, untrimmed 14.0 °C) and 1.84 °C at ff_hot (best code 6) once the stress was simulated, against 0.265 and 0.319 °C without it. ptat at 35 °C moved by +15.0 mV against the same netlist at the kit's reference distances. At ss_cold the trim run fell into a false operating point (code 9 read 0.363 V in the temperature sweep). These runs were `signoff sim signoff/tsense.toml stress --corner tt` and `... trim --corner tt` and `--corner ff_hot` on a scratch annotation of the first drawing, with SA and SB taken from the generator's geometry (A3's islands at SA = SB = 0.29 µm); that netlist and its records were not kept in the project. | A3's real finger sat alone on its own diffusion island, while B3 was a long strip. The kit's nfet_01v8 moves the threshold with 1/(SA + L/2) + 1/(SB + L/2), and Magic's extraction carries no SA or SB, so no bench had seen it (design review D1). | Continuous diffusion ending in shared dummies for every array, in two rows point-symmetric about the cell's centre (below), and the extraction annotated with each finger's SA and SB from the layout script's report, which every bench simulates. The stress shift is 0.753 mV at tt, and the trimmed error 0.374, 0.163 and 0.351 °C at tt, ss_cold and ff_hot (the final run, extracted ts_sense with stress). |
+| R1 extracted 0.4 % long in a first cut of the redrawn reference, as the layout script's comment records (that run's records were not kept). | The generator centres the serpentine's segment, and a segment length with an odd 5 nm half puts its ends off the grid. | Segments kept to whole 10 nm. R1 extracts at 1,683.3 µm (Magic's extraction in `make layout`). |
+
+Each real finger's stress is 1/(SA + L/2) + 1/(SB + L/2), and a device's is the mean over its real fingers. The A and B devices of a pair sit in different wells, so the two means must agree rather than the fingers themselves. Each row holds one half of every core device, and the lower row is the upper one turned 180° about the cell's centre. A1 is one strip across the centre, between the two rows' deep n-wells, with its ten fingers between three dummies a side. In each row A2 has two fingers between four dummies a side and A3 one finger between five and four dummies, so that their means come within 0.012 µm⁻¹ of B2's and B3's, and each B device has two dummies a side. `make layout` prints the report's pairs: A − B is −0.0006, +0.0118 and +0.0118 µm⁻¹ for pairs 1, 2 and 3 against the 0.05 µm⁻¹ that `make check-layout` allows, and every pair's centroid lies on the cell's centre. The reference's arrays end in two dummies a side (M3, M4 and the PMOS units), five around M1 and four around each pair of M2 units.
+
+The redrawn cell is 190.74 × 40.60 µm, 7,744 µm² against the 8,000 µm² row, with vdd and vss as metal4 straps along both long edges, a 1 µm margin to the boundary and each pin as wide as its strap or wire (design review D2). The pockets are 467.39 µm² (n1), 386.88 µm² (n2) and 224.91 µm² (ptat) a side. With the larger pockets more of the supply reaches the stack through wb: the gain from vdd to out at 100 kHz went from −25.5 dB to −21.8 dB at ss_cold (limit −20 dB), and the shift of out's mean under 1 MHz ripple from 0.229 to 0.310 °C (limit 0.5 °C), both in the final run. Both rows are met, with less margin than before. In the same run the core's flatness at tt went from 0.041 % to 0.078 % (limit 0.1 %), the smallest headroom margin at ss_cold from 34.5 to 30.3 mV, and the DAC's full scale in the model's fit from 42.10 to 45.52 nA; these shifts were not traced to single devices.
+
+The planted fault fault_stress puts A3 back on its own islands. Its report gives pair 3 a difference of 1.22 µm⁻¹, and the stress row reads 11.35 mV (`signoff sim signoff/tsense.toml stress --corner tt --samples 0` on a patched copy), as it did in the final run.
 
 ## 8 Error budget
 
