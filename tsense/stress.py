@@ -192,14 +192,23 @@ def signature(kind, nets, width, length):
 # SA and SB onto Magic's extraction
 # ------------------------------------------------------------------------------
 
+def _mos(line):
+    """The words and parameters of a netlist line that instantiates one of the
+    kit's nfet_01v8 or pfet_01v8 (d g s b model ...), or None."""
+    words = line.split()
+    if len(words) < 6 or words[5] not in MOS:
+        return None
+    return words, _parameters(words[6:])
+
+
 def _extracted_fets(lines):
     """Indices and signatures of the extraction's MOS lines."""
     fets = []
     for index, line in enumerate(lines):
-        words = line.split()
-        if len(words) < 6 or not words[0].upper().startswith(("X", "M")) or words[5] not in MOS:
+        found = _mos(line)
+        if found is None or not found[0][0].upper().startswith(("X", "M")):
             continue
-        parameters = _parameters(words[6:])
+        words, parameters = found
         fets.append((index, signature(MOS[words[5]], words[1:5], float(parameters["w"]), float(parameters["l"]))))
     return fets
 
@@ -250,11 +259,9 @@ def annotated_fets(text):
     """MOS lines of a netlist that carry no sa or sb."""
     bare = []
     for line in text.splitlines():
-        words = line.split()
-        if len(words) >= 6 and words[5] in MOS:
-            parameters = _parameters(words[6:])
-            if "sa" not in parameters or "sb" not in parameters:
-                bare.append(words[0])
+        found = _mos(line)
+        if found is not None and not {"sa", "sb"} <= found[1].keys():
+            bare.append(found[0][0])
     return bare
 
 
@@ -283,9 +290,9 @@ def at_reference(text, bins):
     """The netlist with every MOS line's sa and sb at its bin's reference."""
     lines = []
     for line in text.splitlines():
-        words = line.split()
-        parameters = _parameters(words[6:])
-        if len(words) >= 6 and words[5] in MOS and float(parameters.get("sa", 0)) > 0:
+        found = _mos(line)
+        if found is not None and float(found[1].get("sa", 0)) > 0:
+            words, parameters = found
             # sizes in pm, so that 0.42 um falls in the bin that starts there
             width, length = round(float(parameters["w"]) * 1e6), round(float(parameters["l"]) * 1e6)
             found = [entry for entry in bins if entry[0] == MOS[words[5]]
