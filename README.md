@@ -44,7 +44,7 @@ The reading is T = V(out)/(1.000 mV/K) − 273.15 °C. cmp is high when out is a
 
 ## 2 Results
 
-The figures below come from the final run, `make test` as `.ci/run` ran it in a fresh clone on 2026-12-25 (signoff 1.6c, SIGNOFF PASS on both configurations; the whole of `.ci/run` took 15 minutes on 8 cores). ts_sense is simulated from its extracted layout, capacitance only, with SA and SB from the layout script on every transistor (extracted with stress), and with the pocket junctions of ts_pockets beside it. ts_dac, ts_buf and ts_cmp are simulated from their schematics with junction areas and estimated wire loads, because they are not drawn, so signoff reports every row that holds any of them as "on the schematic". The calibrate bench trims the whole circuit with ts_cal co-simulated in Icarus at 35 °C and reads it at 0, 35 and 70 °C. Mismatch figures are the worst of the 30 fixed-seed samples at tt. A dash marks a figure that the run does not make at that corner. doc/datasheet.md gives the full results, the model's long sweeps and the plots.
+The figures below come from the final run, `make test` as `.ci/run` ran it in a fresh clone on 2026-12-25 (signoff 1.6c, SIGNOFF PASS on both configurations; the whole of `.ci/run` took 17.5 minutes on 8 cores). ts_sense is simulated from its extracted layout, capacitance only, with SA and SB from the layout script on every transistor (extracted with stress), and with the pocket junctions of ts_pockets beside it. ts_dac, ts_buf and ts_cmp are simulated from their schematics with junction areas and estimated wire loads, because they are not drawn, so signoff reports every row that holds any of them as "on the schematic". The calibrate bench trims the whole circuit with ts_cal co-simulated in Icarus at 35 °C and reads it at 0, 35 and 70 °C. Mismatch figures are the worst of the 30 fixed-seed samples at tt. A dash marks a figure that the run does not make at that corner. doc/datasheet.md gives the full results, the model's long sweeps and the plots.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|

@@ -61,7 +61,7 @@ The IP is specified over the conditions below. The sign-off corners tt (1.8 V, 2
 
 ## 4 Characteristics
 
-Every figure in this section comes from the final run, `make test` as `.ci/run` ran it in a fresh clone on 2026-12-25 (signoff 1.6c, SIGNOFF PASS on both configurations, 15 minutes on 8 cores for the whole of `.ci/run`), unless it names another. In that run ts_sense (the reference and the core) is simulated from its extracted layout with SA and SB on every transistor (extracted with stress) and with the pocket junctions beside it, and ts_dac, ts_buf and ts_cmp from their schematics, because they are not drawn. signoff therefore labels every whole-circuit row "on the schematic". The slope and the trim range are fitted by doc/plot_datasheet.py from the trim bench's sweeps in the same run.
+Every figure in this section comes from the final run, `make test` as `.ci/run` ran it in a fresh clone on 2026-12-25 (signoff 1.6c, SIGNOFF PASS on both configurations, 17.5 minutes on 8 cores for the whole of `.ci/run`), unless it names another. In that run ts_sense (the reference and the core) is simulated from its extracted layout with SA and SB on every transistor (extracted with stress) and with the pocket junctions beside it, and ts_dac, ts_buf and ts_cmp from their schematics, because they are not drawn. signoff therefore labels every whole-circuit row "on the schematic". The slope and the trim range are fitted by doc/plot_datasheet.py from the trim bench's sweeps in the same run.
 
 The table gives the figures at each corner.
 
