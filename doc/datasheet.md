@@ -214,7 +214,7 @@ The model agrees with the transistors as follows in the final run, at tt.
 | Agreement at the best code (37), 0, 35 and 70 °C | ≤ 0.3 | 0.012 | °C |
 | Agreement at codes 0, 40 and 63, 0, 35 and 70 °C | ≤ 0.3 | 0.041 (code 0, 70 °C) | °C |
 
-Two long sweeps run on the model outside CI. Each was run once on 2026-12-25 in the fresh clone of a CI run one commit before the final run, after it (that commit differs only in how tsense.stress reads a netlist line, and every sign-off figure of the two runs is the same), with `make -o layout -o netlists model-mismatch` and `make -o layout -o netlists model-linearity`, both exiting 0 (`-o` keeps make from rebuilding the layout and netlists that the CI run had built). The datasheet's plots were drawn in the same clone. Their parameters come from the model bench at each corner.
+Two long sweeps run on the model outside CI. Each was run once on 2026-12-25 in the fresh clone of the CI run of commit d42b555, after it (the final run's code differs from it only in how tsense.stress reads a netlist line, and every sign-off figure of the two runs is the same), with `make -o layout -o netlists model-mismatch` and `make -o layout -o netlists model-linearity`, both exiting 0 (`-o` keeps make from rebuilding the layout and netlists that the CI run had built). The datasheet's plots were drawn in the same clone. Their parameters come from the model bench at each corner.
 
 The mismatch sweep draws 1,000 samples at tt (seed 1). Threshold σ is taken from the combined models' AVT on the schematics' device areas, PMOS mirror currents move by their gm/ID, the comparator σ (0.417 mV) comes from 30 samples of the comparator bench, and the buffer offset σ is 1.285 mV. Each sample is trimmed at 35 °C by the search with its own comparator and buffer offsets, and read from 0 to 70 °C in 5 °C steps. The reference current itself is not varied. The table gives its results.
 
