@@ -20,8 +20,10 @@
 * in a noise analysis. With the default gmin of 1e-12 S the operating point
 * of that analysis failed every gmin and source step at tt and ss_cold and
 * fell back to a transient one, and with 1e-15 S alone it did so at ff_hot.
-* A 1e11 ohm shunt from every node to ground, 10 pS against the 0.7 uS of
-* the stack's nodes, lets all three converge.
+* A 1e11 ohm shunt from every node to ground lets all three converge. It is
+* not part of the IP: wb is held from vdd by picoamperes, so the shunt moves
+* the operating point of wb and out, and the .noise figures understate
+* out's noise.
 .option gmin=1e-15 rshunt=1e11
 
 vdd   vdd   0 dc {vdd} ac 1

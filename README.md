@@ -73,7 +73,7 @@ The figures below come from the final run, `make test` as `.ci/run` ran it in a 
 | Mean current at 10 samples a second (nA) | printed | 1.98 | 1.30 | 2.48 |
 | Gain from vdd to out at 100 kHz (dB) | ≤ −20 | −22.6 | −21.8 | −23.0 |
 | Shift of out's mean under 50 mV of ripple at 100 kHz and 1 MHz (°C) | ≤ 0.5 | 0.283 | 0.310 | 0.280 |
-| Output noise, 0.1 Hz to 1 MHz, estimate from .noise (µV rms) | printed | 138 | 129 | 154 |
+| Output noise, 0.1 Hz to 1 MHz, estimate from .noise with a 100 GΩ shunt at every node, an understatement (µV rms) | printed | 138 | 129 | 154 |
 | .noise over the hand estimate from 2qI | printed | 0.71 | 0.70 | 0.75 |
 | Acquisition after a 1 pF sampling kick (µs) | printed | 28.6 | 31.2 | 25.0 |
 | Logic bench failures and unknown outputs after reset | 0 | 0 and 0 | – | – |

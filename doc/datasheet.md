@@ -130,7 +130,7 @@ The mean current is the awake charge times the sample rate plus the sleep curren
 
 The host ADC sees out with the noise of the core and buffer, the kick of its own sampling capacitor and a supply that carries the front end's transmit and clock disturbances. The figures below come from the final run, at code 40, with ts_sense extracted with stress and the other blocks from their schematics.
 
-The output noise is an estimate from ngspice's .noise analysis, beside a hand estimate that takes 2qI for every device with gm = I/(n·UT) at the operating point (design notes, section 14). Most of it is a white plateau near 510 nV/√Hz up to the buffer's bandwidth, led by the buffer's NMOS load and the top pair. The table gives it at each corner.
+The output noise is an estimate from ngspice's .noise analysis, beside a hand estimate that takes 2qI for every device with gm = I/(n·UT) at the operating point (design notes, section 14). The noise analysis converges only with a 100 GΩ shunt from every node to ground, which moves the operating point of wb and out, so the .noise figures below understate the output noise. Most of it is a white plateau near 510 nV/√Hz up to the buffer's bandwidth, led by the buffer's NMOS load and the top pair. The table gives it at each corner.
 
 | Parameter | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
@@ -142,7 +142,7 @@ The output noise is an estimate from ngspice's .noise analysis, beside a hand es
 | .noise over the hand estimate | 0.71 | 0.70 | 0.75 | |
 | Noise that the comparator sees during a search, referred to its input | 109 | 104 | 115 | µV rms |
 
-A single sample therefore reads within about ±0.5 °C at 3σ. A host that averages N samples taken further apart than the buffer's settling divides the white part by √N. The ratio under 1 comes from ptat's pocket junctions, which add a second pole that the hand estimate leaves out.
+On the hand estimate a single sample reads within about ±0.6 °C at 3σ. A host that averages N samples taken further apart than the buffer's settling divides the white part by √N. The ratio under 1 comes in part from the shunt and in part from ptat's pocket junctions, which add a second pole that the hand estimate leaves out.
 
 When the host's sampling switch closes, its capacitor shares charge with out, and out must recover before the sample is taken. The acquisition bench connects 1 pF, precharged to vss and then to vdd, through 1 kΩ and gives the time until out stays within 0.1 °C of its settled value. A host must allow this time from the closing of its switch, or keep the switch closed from the rise of en until valid, so that the wake covers the recovery.
 
@@ -279,4 +279,4 @@ The final run judged two configurations, after pytest and `make check-layout`. s
 | fault_start_tied_low | start decoded on the wrong level | cal_search, 64 LSB (no search finished) |
 | fault_load_tied_low | load taken only after a finished search | restore, 18.2 °C |
 
-What is not covered: ts_dac, ts_buf and ts_cmp are simulated from their schematics with junction areas and estimated wire loads, not from a layout, so they carry no diffusion stress. SA and SB are the only layout-dependent instance parameters added to ts_sense's extraction; the kit's nfet_01v8 model sets no well-proximity model, so none is simulated. The output noise is an estimate from .noise, whose weak-inversion channel noise the kit does not model after 2qI, so the hand estimate is printed beside it. The host's sampling switch is modelled as an ideal switch of 1 kΩ. The deep n-wells' junction to the substrate is extracted as capacitance only, so its leakage, which the wb diode carries, is not simulated. The flow's LVS of ts_cal was not run. The crossed corners and a second mismatch seed were run once outside CI on earlier states of the design (before the wb diode, the comparator's load bias and the redraw against stress), and their results are in doc/design_notes.md. They were not rerun on this one. The error budget reads runs of the first release's drawing and was not rerun either.
+What is not covered: ts_dac, ts_buf and ts_cmp are simulated from their schematics with junction areas and estimated wire loads, not from a layout, so they carry no diffusion stress. SA and SB are the only layout-dependent instance parameters added to ts_sense's extraction; the kit's nfet_01v8 model sets no well-proximity model, so none is simulated. The output noise is an estimate from .noise, made with a 100 GΩ shunt from every node to ground, which moves the operating point, and whose weak-inversion channel noise the kit does not model after 2qI, so the hand estimate is printed beside it. The host's sampling switch is modelled as an ideal switch of 1 kΩ. The deep n-wells' junction to the substrate is extracted as capacitance only, so its leakage, which the wb diode carries, is not simulated. The flow's LVS of ts_cal was not run. The crossed corners and a second mismatch seed were run once outside CI on earlier states of the design (before the wb diode, the comparator's load bias and the redraw against stress), and their results are in doc/design_notes.md. They were not rerun on this one. The error budget reads runs of the first release's drawing and was not rerun either.

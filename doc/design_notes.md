@@ -217,7 +217,7 @@ The sleep current with ts_dac and ts_cmp alone, their vbp at vdd and then pushed
 | The loop could not be broken at the buffer's input. | In a unity follower both ends of the loop lie inside ts_buf, so a probe between ptat and the buffer's input sees no loop. | The feedback input's gates sit on an inner node fb, joined to out by a metal tie (RFB, about 1 Ω), and the bench injects across the tie (Middlebrook's double injection). The kit's reported tie resistance leaves out its temperature coefficient, so the post takes the resistance from the lowest frequency of the current injection. |
 | The old loop figure (H/(1 − H) from a series source) gave 82.9° at tt, the probe 65.7°. | The closed-loop estimate is not the loop gain. | The probe's return ratio is the figure. |
 | With the comparator at its trip, the closed loop peaked at 1.15 near 16 kHz at ss_cold and 35 °C, while the buffer's own loop had 65° of margin and a gain of about 5 there. | A scratch run with the comparator's vbp held through 1 GΩ and 1 µF to vdd brought the peak to 1.01. Holding each gate in turn showed that M6, the second stage's load, is the whole path: with vref at out, y sits near vdd, M6 is in triode, and y's swing reaches vbp through M6's gate-to-channel capacitance. vbp then moves out through the buffer's tail. A cascode on M6 would also sit in triode there. | M6 gets its own bias: a copy of the input stage's mirror at a tenth (M8, nfet W = 2, L = 20) into a diode stack of two pfets (W = 1.5, L = 20) from the comparator's switched supply, so the branch is off with cal_en low. A first cut with one pfet diode gave M6 only 14 nA and moved the offset by 0.19 mV. With the stack M6 carries 24.9 nA as before, the peak is 1.008 to 1.009 at all three corners, the offset, delay and tail headroom are unchanged within 0.03 mV and 1.2 µs, the IP draws 2.5 nA more at tt, and the bias settles within 73 µs of cal_en, inside the clock that ts_cal allows. What remains of the peak is the comparator's input capacitance on out. |
-| The noise analysis's own operating point fell back to a transient one, while an `op` of the same deck converged: at tt and ss_cold with the default gmin, and at ff_hot with gmin = 1e-15 S. With vref exactly at out in the searching state it failed at every corner. | The kit's noise model gives every device its own source and drain nodes in a noise analysis, and with the comparator off its inner nodes float. | gmin = 1e-15 S with a 1e11 Ω shunt from every node to ground (10 pS, against the 0.7 µS of the stack's nodes), the wake bench's nodeset of vbp, and the searching run with vref 0.2 mV above out, where the comparator's first stage is still linear (gain about 112). A 1e12 Ω shunt was enough until the comparator's load bias and wb were added, after which ss_cold fell back again. The post fails a run whose log holds a transient operating point. |
+| The noise analysis's own operating point fell back to a transient one, while an `op` of the same deck converged: at tt and ss_cold with the default gmin, and at ff_hot with gmin = 1e-15 S. With vref exactly at out in the searching state it failed at every corner. | The kit's noise model gives every device its own source and drain nodes in a noise analysis, and with the comparator off its inner nodes float. | gmin = 1e-15 S with a 1e11 Ω shunt from every node to ground, which moves the operating point of wb and out, so that .noise understates the output noise (datasheet, section 6), the wake bench's nodeset of vbp, and the searching run with vref 0.2 mV above out, where the comparator's first stage is still linear (gain about 112). A 1e12 Ω shunt was enough until the comparator's load bias and wb were added, after which ss_cold fell back again. The post fails a run whose log holds a transient operating point. |
 | On a fallen-back operating point at ff_hot, out carried 10.2 mV rms, 9.1 mV of it the flicker noise of MP3 at 1.9 pA and 2.4 µV across it. | An artefact of the operating point: a converged one gives 155 to 207 µV, within 2× of the hand estimate. A current injected at s reaches out with at most about 1.1·10⁴ V/A, so the channel's thermal noise gives under 2 nV/√Hz at out. | No device is added at s. |
 | The acquisition bench's operating point at ss_cold fell back to a transient one at reltol = 1e-4. | As in the wake bench. | The same nodeset of vbp as the wake bench. |
 
