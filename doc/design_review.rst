@@ -340,6 +340,12 @@ it in a fresh clone on 2026-12-25 (signoff 1.6c).
        with them ``.ci/run`` took 15 minutes in a fresh clone on eight
        cores. The ripple bench runs 1 ms at each frequency from the
        operating point, about a minute of one core a corner.
+       On 2026-12-26 ``.ci/run`` took 48.5 minutes in a fresh clone, past
+       the 30 minutes, with no simulated file changed since the final run's
+       17.5 minutes; that machine's cores ran a Python loop of 10⁷ additions
+       in 2.9 s, and the ``leak`` bench at ss_cold alone took 24 minutes of
+       one core there, the longest single run. The cause of the difference
+       was not traced further.
    * - W2
      - A stress fault could never be caught if ``make layout`` failed on its
        own stress check, since the fault's copy would never build.
@@ -378,3 +384,137 @@ it in a fresh clone on 2026-12-25 (signoff 1.6c).
        swap is high.
      - Waits on the offset-cancelled calibration (``search_cancelled`` and
        ``fault_swap_sense``).
+
+The landed duty-cycled mode and the host's view of out were reviewed too
+(a second set numbered R1 to R5, given in their own table below so that
+they are not read as the plan's R1 to R5), and so were the plan of release 3
+(Q1 to Q5) and its work orders (V1 to V5). Most of these wait on parts of
+release 3 that are not built; signoff/pending lists their rows and faults.
+
+.. list-table:: Review of the duty-cycled mode and the host's view
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R1
+     - With /usr/bin ahead of /usr/local/bin on PATH, the distribution's
+       Icarus 12 compiled ts_cal for d_cosim, ngspice's runtime (13)
+       refused it, and every co-simulated bench gave no value.
+     - high
+     - ``tsense/cosim.py`` compiles with the first Icarus on PATH whose
+       version matches the runtime beside ngspice, and ``make signoff``
+       names it first or stops with one line.
+     - ``tests/test_cosim.py``, and ``.ci/run`` in a fresh clone with
+       /usr/bin first on PATH (the final run).
+   * - R2
+     - wb's level is set by junction leakage that is not simulated, so after
+       a wake or a brownout wb sits 0.4 to 0.5 V above its awake operating
+       point and out carries a slow tail.
+     - medium
+     - The deep n-well to substrate junction beside the pocket junctions, and
+       a designed level and time constant for wb.
+     - Waits on the second trim point's repairs (rows ``wb_wake``,
+       ``wb_brownout`` and ``brownout_tail``, which V4 sets in place of a
+       shift of out).
+   * - R3
+     - A 1 pF sample taken through a 2 µs window reads far off, and the
+       datasheet gives only the acquisition time.
+     - medium
+     - A table of the sampled error against window length in the datasheet,
+       and the bounded boost of release 3.
+     - Waits on the acquisition bench's window variant (``sampling_window``)
+       and the boost's rows.
+   * - R4
+     - Each wake fires the start-up kick again, most of the charge of a
+       reading.
+     - low
+     - A kick whose charge is limited.
+     - Waits on the energy-per-reading row (``reading_energy``).
+   * - R5
+     - The supply rejection and the ripple shift peak near the frequencies
+       at which their rows are read.
+     - none
+     - None needed; later changes keep reading the worst frequency.
+     - ``supply_rejection`` and ``ripple_shift`` at every corner (the final
+       run).
+
+.. list-table:: Review of the plan and the work orders of release 3
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - Q1
+     - A straight line through 35 and 70 °C leaves the stack's bow, about
+       +0.24 °C at 0 °C at every corner.
+     - high
+     - The host subtracts a fixed bow with one constant c from the corner
+       benches.
+     - Waits on the two-point rows (``two_point_corners``,
+       ``two_point_mismatch``).
+   * - Q2
+     - The probe's noise was invisible to rows taken in transient or from DC
+       trip points.
+     - high
+     - Each comparison's vref carries a seeded random offset of the
+       comparator's rms noise, and the tester averages N comparisons.
+     - Waits on the same two-point rows.
+   * - Q3
+     - A line measured against the tester's vref but applied to the host's
+       ADC readings carries the ADC's offset and gain.
+     - high
+     - Two routes, the host's ADC and the tester's probe, with the ADC
+       accuracy the latter needs.
+     - Waits on ``two_point_host``.
+   * - Q4
+     - A fast buffer state tied to valid would break the supply-current row
+       and move the buffer's offset between calibration and reading.
+     - medium
+     - A bounded boost that leaves the balanced operating point alone.
+     - Waits on the boost's rows (``boost_offset``, ``boost_current``).
+   * - Q5
+     - The cell budgets left nothing for wiring, well spacing or ts_cal.
+     - medium
+     - Budgets re-set from device areas and a trial flow.
+     - Waits on the drawn cells and top (``ts_dac_layout``,
+       ``ts_buf_layout``, ``ts_cmp_layout``, ``ts_top_layout``).
+   * - V1
+     - The two-point trips taken as DC sweeps would take CI far past 30
+       minutes.
+     - high
+     - Each trip point is one operating point of a servo inside the trim
+       bench's runs; the model's 1,000-sample figure runs outside CI.
+     - Waits on the two-point rows; ``.ci/run`` under 30 minutes.
+   * - V2
+     - fault_probe_half could not fail an analog row, since at the corners
+       the stored half is low.
+     - high
+     - The fault must fail ``logic_bench``, which gains a probe after an odd
+       setting is loaded.
+     - Waits on the probe in ts_cal (``fault_probe_half``).
+   * - V3
+     - The tester's comparator was taken on trust: its noise, its delay near
+       the trip and the pin read were unset.
+     - high
+     - A final step of 0.025 mV, cmp read as cmp_sync, σ from .noise in the
+       same bench, and a row on the delay.
+     - Waits on ``cmp_wait`` and the two-point rows.
+   * - V4
+     - A row on out's shift with wb at vdd would pass whatever wb does.
+     - high
+     - Rows on wb itself and on out's tail after a brownout.
+     - Waits on ``wb_wake``, ``wb_brownout`` and ``brownout_tail``.
+   * - V5
+     - fault_cmp_matching could not fail its row, and SA and SB were put on
+       nfets only.
+     - high
+     - The fault puts one input device on its own short island; SA and SB on
+       every real finger of every nfet and pfet.
+     - Waits on the drawn ts_cmp (``fault_cmp_matching``).
