@@ -340,9 +340,9 @@ it in a fresh clone on 2026-12-25 (signoff 1.6c).
        with them ``.ci/run`` took 15 minutes in a fresh clone on eight
        cores. The ripple bench runs 1 ms at each frequency from the
        operating point, about a minute of one core a corner.
-       On 2026-12-26 ``.ci/run`` took 48.5 minutes in a fresh clone, past
-       the 30 minutes, with no simulated file changed since the final run's
-       17.5 minutes; that machine's cores ran a Python loop of 10⁷ additions
+       On 2026-12-26 ``.ci/run`` took 48.5 and 58.4 minutes in two fresh
+       clones, past the 30 minutes, with no simulated file changed since the
+       final run's 17.5 minutes; that machine's cores ran a Python loop of 10⁷ additions
        in 2.9 s, and the ``leak`` bench at ss_cold alone took 24 minutes of
        one core there, the longest single run. The cause of the difference
        was not traced further.
